@@ -1,0 +1,76 @@
+* ==============================================================================
+* comparator.sp    StrongARM comparator, SR latch and ready flag
+* ==============================================================================
+.subckt comparator inp inn clk outp outn flag vdd vss
+
+* ---- clock inverter ------------------------------------------------------------
+xclkn   clkb   clk    vss    vss    sky130_fd_pr__nfet_01v8     w=3   l=0.15      ad=0.87  as=0.87  pd=6.58   ps=6.58     $ tail gate and four reset gates, about 20 fF
+xclkp   clkb   clk    vdd    vdd    sky130_fd_pr__pfet_01v8     w=6   l=0.15      ad=1.74  as=1.74  pd=12.58  ps=12.58
+
+* ---- tail and input pair -----------------------------------------------------------
+* The pair sits in its own n-well tied to the tail, so it has no body effect.
+* Note that the tail node floats in reset and sinks toward vcm + |Vth| through
+* the pair, most at the fast corner, and the tail must recharge the pair's
+* gate-source capacitance at every decision.
+xtail   tail   clkb   vdd    vdd    sky130_fd_pr__pfet_01v8     w=8   l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58   ps=17.16    $ 0.27 V drop at slow, leaves the pair at gm/ID 11
+xinp    xn     inp    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5  nf=10 ad=17.4 as=20.88 pd=122.9  ps=147.48   $ gm/ID 11 at slow (VSG 0.75 V), sigma(Vth) 1.4 mV
+xinn    xp     inn    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5  nf=10 ad=17.4 as=20.88 pd=122.9  ps=147.48   $ gm/ID 11 at slow (VSG 0.75 V), sigma(Vth) 1.4 mV
+
+* ---- regenerative latch -------------------------------------------------------------
+xcrossp latp   latn   xp     vdd    sky130_fd_pr__pfet_01v8_lvt w=12  l=0.5  nf=4 ad=1.74  as=2.61  pd=13.16  ps=19.74    $ 0.3 of its Vth reaches the input, area for 1.3 mV there
+xcrossn latn   latp   xn     vdd    sky130_fd_pr__pfet_01v8_lvt w=12  l=0.5  nf=4 ad=1.74  as=2.61  pd=13.16  ps=19.74    $ 0.3 of its Vth reaches the input, area for 1.3 mV there
+xlatchp latp   latn   vss    vss    sky130_fd_pr__nfet_01v8_lvt w=3   l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58   ps=7.16     $ lvt, since nfet_01v8 is off at the 0.72 V metastable point at slow
+xlatchn latn   latp   vss    vss    sky130_fd_pr__nfet_01v8_lvt w=3   l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58   ps=7.16     $ lvt, since nfet_01v8 is off at the 0.72 V metastable point at slow
+
+* ---- reset switches ------------------------------------------------------------------
+xrstlp  latp   clkb   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58     $ flag back low within 0.4 ns of clk at slow
+xrstln  latn   clkb   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xrstxp  xp     clkb   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xrstxn  xn     clkb   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* ---- output inverters -----------------------------------------------------------------
+* The PMOS are lvt to hold the threshold above the 0.77 V that latp and latn
+* share at balance at slow. With pfet_01v8 both inverters switched there, and a
+* metastable decision raised the flag and set both outputs.
+xbufpn  setb   latp   vss    vss    sky130_fd_pr__nfet_01v8     w=1.5 l=0.15      ad=0.435 as=0.435 pd=3.58   ps=3.58
+xbufpp  setb   latp   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xbufnn  resetb latn   vss    vss    sky130_fd_pr__nfet_01v8     w=1.5 l=0.15      ad=0.435 as=0.435 pd=3.58   ps=3.58
+xbufnp  resetb latn   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35      ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* ---- SR latch ------------------------------------------------------------------------------
+xsrp1   outp   setb   vdd    vdd    sky130_fd_pr__pfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58     $ two inv_2 loads and wire, about 15 fF
+xsrp2   outp   outn   vdd    vdd    sky130_fd_pr__pfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xsrp3   outp   setb   srp    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xsrp4   srp    outn   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xsrn1   outn   resetb vdd    vdd    sky130_fd_pr__pfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xsrn2   outn   outp   vdd    vdd    sky130_fd_pr__pfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xsrn3   outn   resetb srn    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xsrn4   srn    outp   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* ---- ready flag -----------------------------------------------------------------------------
+* The pull-down is split into two stacks of opposite order, so setb and resetb
+* see the same load and give the flag the same delay for either outcome.
+xflp1   flag   setb   vdd    vdd    sky130_fd_pr__pfet_01v8     w=4   l=0.15      ad=1.16  as=1.16  pd=8.58   ps=8.58     $ 10 fF detector input and one inverter
+xflp2   flag   resetb vdd    vdd    sky130_fd_pr__pfet_01v8     w=4   l=0.15      ad=1.16  as=1.16  pd=8.58   ps=8.58
+xfln1   flag   setb   fla    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xfln2   fla    resetb vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xfln3   flag   resetb flb    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xfln4   flb    setb   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* ---- wire loads -------------------------------------------------------------------------------
+cwclkb  clkb   vss    3f    $ wire load, remove when drawn
+cwtail  tail   vss    4f    $ wire load, remove when drawn
+cwxp    xp     vss    2f    $ wire load, remove when drawn
+cwxn    xn     vss    2f    $ wire load, remove when drawn
+cwlatp  latp   vss    1.5f  $ wire load, remove when drawn
+cwlatn  latn   vss    1.5f  $ wire load, remove when drawn
+cwsetb  setb   vss    1f    $ wire load, remove when drawn
+cwrstb  resetb vss    1f    $ wire load, remove when drawn
+cwsrp   srp    vss    0.3f  $ wire load, remove when drawn
+cwsrn   srn    vss    0.3f  $ wire load, remove when drawn
+cwoutp  outp   vss    2f    $ wire load, remove when drawn
+cwoutn  outn   vss    2f    $ wire load, remove when drawn
+cwfla   fla    vss    0.3f  $ wire load, remove when drawn
+cwflb   flb    vss    0.3f  $ wire load, remove when drawn
+cwflag  flag   vss    2f    $ wire load, remove when drawn
+.ends comparator

@@ -1,0 +1,150 @@
+# ==============================================================================
+# channel.py    Conversions of the channel steered one by one
+# ==============================================================================
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import BITS, LSB, signals
+from .session import Session, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+BIT_NAMES = [f"v(d{bit})" for bit in range(BITS - 1, -1, -1)]
+CODE_NAMES = [f"v(xadc.code{bit})" for bit in range(4, -1, -1)]
+PROBES = ["v(clk)", "v(done)", "v(meta)", "v(cal_done)", "v(cal_error)", "v(rst_n)",
+          "v(xadc.valid)", "v(xadc.det_meta)"] + BIT_NAMES + CODE_NAMES
+
+# ---- timing of the bench ------------------------------------------------------------
+# The clock's first rise is at 20 ns, rst_n is released at T_RESET, and each
+# input is set during tracking, LEAD before the rise that samples it.
+T_RESET = 102e-9
+FIRST_EDGE = 20e-9
+LEAD = 30e-9
+
+
+@dataclass
+class Conversion:
+    input_lsb: float
+    code: int
+    time_ns: float
+    meta: bool
+    meta_decision: int      # decision (9 = MSB .. 0 = LSB) that the detector ended, else -1
+
+
+class Channel:
+    """The channel of benches/channel_fixture.sp inside one transient."""
+
+    def __init__(self, name):
+        self.run = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vcm = float(os.environ["SIGNOFF_VCM"])
+        self.period = 1 / float(os.environ["SIGNOFF_FSAMPLE"])
+        deck = self.run / f"{name}.sp"
+        deck.write_text(self._deck(name))
+        self.session = Session(deck, self.run / f"{name}.log")
+        self.edge = 0
+        self.meta_off = False
+
+    def _deck(self, name):
+        fixture = (ROOT / "benches" / "channel_fixture.sp").read_text().replace("$ROOT", str(ROOT))
+        fixture_copy = self.run / "channel_fixture.sp"
+        fixture_copy.write_text(fixture)
+        return "\n".join([
+            f"* ovemeta {name} bench",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".param t_reset = {T_RESET}",
+            f".include {fixture_copy}",
+            f"vinpsrc  vinp_src     0  dc {self.vcm}",
+            f"vinnsrc  vinn_src     0  dc {self.vcm}",
+            "vmosrc   meta_off_src 0  dc 0",
+            ".end", ""])
+
+    def start(self):
+        """Set up the simulator and run through reset and calibration."""
+        for line in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1",
+                     "option klu", "save time " + " ".join(PROBES)):
+            self.session.command(line)
+        # calibration must be over by the 16th clock edge (2 us)
+        self.edge = 16
+        self.session.advance(self._edge_time(self.edge) - LEAD)
+
+    def _edge_time(self, index):
+        return FIRST_EDGE + index * self.period
+
+    def set_short(self, enabled):
+        """End each following conversion 20 ns after it starts, or not.
+
+        The second clock rise ends an open conversion as if meta had fired,
+        so only the first decisions are simulated. Searches that need the
+        MSB decision alone use it to save CPU time.
+        """
+        low = -self.vdd if enabled else 0.0
+        period = self.period
+        self.session.command(f"alter @vshort[pulse] = [ 0 {low} 38n 0.5n 0.5n 1.5n {period:.6e} ]")
+
+    def set_meta_off(self, asserted):
+        self.session.alter("vmosrc", self.vdd if asserted else 0.0)
+        self.meta_off = asserted
+
+    def convert(self, input_lsb):
+        """One conversion of a differential input of input_lsb LSB."""
+        half = input_lsb * LSB / 2
+        self.session.alter("vinpsrc", self.vcm + half)
+        self.session.alter("vinnsrc", self.vcm - half)
+        begin = self._edge_time(self.edge)
+        self.edge += 1
+        end = self._edge_time(self.edge) - LEAD
+        self.session.advance(end)
+        return self._result(input_lsb, begin, end)
+
+    def _result(self, input_lsb, begin, end):
+        time = self.session.vector("time")
+        keep = time > begin - 2e-9
+        time = time[keep]
+        wave = {name: self.session.vector(name)[keep] for name in PROBES}
+        half = self.vdd / 2
+
+        clock = signals.crossings(time, wave["v(clk)"], half)
+        clock = clock[(clock > begin - 1e-9) & (clock < begin + 3e-9)]
+        done = signals.crossings(time, wave["v(done)"], half)
+        done = done[(done > begin) & (done < end)]
+        if clock.size != 1 or done.size != 1:
+            raise SimulationError(f"conversion at {begin * 1e9:.1f} ns: {clock.size} clock edges, "
+                                  f"{done.size} ends")
+
+        read = done[0] + 1e-9
+        code = int(signals.code_at(time, [wave[n] for n in BIT_NAMES], [read], half)[0])
+        meta = bool(signals.value_at(time, wave["v(meta)"], read) > half)
+
+        # the decision that the detector ended, from its own output
+        decision = -1
+        raised = signals.crossings(time, wave["v(xadc.det_meta)"], half)
+        raised = raised[(raised > clock[0]) & (raised < done[0])]
+        if raised.size:
+            valid = signals.crossings(time, wave["v(xadc.valid)"], half)
+            decision = BITS - 1 - int(np.count_nonzero((valid > clock[0]) & (valid < raised[0])))
+        result = Conversion(input_lsb, code, (done[0] - clock[0]) * 1e9, meta, decision)
+        print(f"{'off' if self.meta_off else 'on '} {result}", file=sys.stderr)
+        return result
+
+    def calibration(self):
+        """Time from the release of rst_n to cal_done, cal_error and the ramp code."""
+        time = self.session.vector("time")
+        half = self.vdd / 2
+        release = signals.crossings(time, self.session.vector("v(rst_n)"), half)
+        finished = signals.crossings(time, self.session.vector("v(cal_done)"), half)
+        if release.size != 1 or finished.size != 1:
+            raise SimulationError(f"reset released {release.size} times, calibration ended "
+                                  f"{finished.size} times")
+        after = finished[0] + 5e-9
+        error = signals.value_at(time, self.session.vector("v(cal_error)"), after) > half
+        code = int(signals.code_at(time, [self.session.vector(n) for n in CODE_NAMES], [after], half,
+                                   bits_expected=5)[0])
+        return (finished[0] - release[0]) * 1e6, bool(error), code
+
+    def close(self):
+        self.session.close()

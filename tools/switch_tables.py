@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# switch_tables.py    switch on-resistance tables from kit sweeps
+# ==============================================================================
+"""Write tools/tables/ron_CORNER.csv.
+
+Run from the repository root with PDK_ROOT set:  python3 tools/switch_tables.py
+"""
+
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+# ---- sweep settings -----------------------------------------------------------
+CORNERS = {
+    "tt":   {"lib": "tt", "vdd": 1.80, "temp": 27},
+    "slow": {"lib": "ss", "vdd": 1.62, "temp": -40},
+    "fast": {"lib": "ff", "vdd": 1.98, "temp": 125},
+}
+
+# name: (model, length in um, body)
+DEVICES = {
+    "nfet":          ("sky130_fd_pr__nfet_01v8",     0.15, "0"),
+    "pfet":          ("sky130_fd_pr__pfet_01v8",     0.15, "vdd"),
+    "nfet_lvt":      ("sky130_fd_pr__nfet_01v8_lvt", 0.15, "0"),
+    "pfet_lvt":      ("sky130_fd_pr__pfet_01v8_lvt", 0.35, "vdd"),
+    "pfet_vref":     ("sky130_fd_pr__pfet_01v8",     0.15, "vref"),
+    "pfet_lvt_vref": ("sky130_fd_pr__pfet_01v8_lvt", 0.35, "vref"),
+}
+
+# Wells of the bottom-plate PMOS switches sit at vrefp, which no switched node exceeds.
+VREF       = 1.2
+
+# Every device is 10 um wide, in the widest model bin, where the large switches sit.
+WIDTH_UM   = 10.0
+V_STOP     = 1.2
+V_STEP     = 0.025
+PROBE_V    = 1e-3
+
+ROOT       = Path(__file__).resolve().parent.parent
+TABLES     = ROOT / "tools" / "tables"
+GENERATOR  = "tools/switch_tables.py"
+
+
+def kit_library():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        sys.exit("switch_tables.py: PDK_ROOT is not set")
+    path = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        sys.exit(f"switch_tables.py: kit library not found: {path}")
+    return path
+
+
+def junctions(width):
+    return (f"ad={0.29 * width:.4g}p as={0.29 * width:.4g}p "
+            f"pd={2 * (width + 0.29):.4g}u ps={2 * (width + 0.29):.4g}u")
+
+
+# ---- sweep deck -----------------------------------------------------------------
+def sweep_deck(settings):
+    # Both channel terminals sit at the node voltage, 1 mV apart, with the gate
+    # fully on, so the current gives the small-signal on-resistance that a
+    # settled switch shows.
+    vdd = settings["vdd"]
+    lines = [f"switch on-resistance sweep {settings['lib']}",
+             f".lib {kit_library()} {settings['lib']}",
+             f".temp {settings['temp']}",
+             f"vsup vdd 0 {vdd}",
+             f"vwell vref 0 {VREF}",
+             "vnode s 0 0"]
+    for name, (model, length, body) in DEVICES.items():
+        gate = "vdd" if body == "0" else "0"
+        lines.append(f"vprobe_{name} d_{name} s {PROBE_V}")
+        lines.append(f"x{name} d_{name} {gate} s {body} {model} "
+                     f"w={WIDTH_UM} l={length} {junctions(WIDTH_UM)}")
+    probes = " ".join(f"i(vprobe_{name})" for name in DEVICES)
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              f"dc vnode 0 {V_STOP + V_STEP / 2} {V_STEP}",
+              f"wrdata sweep.txt {probes}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_sweep(corner, settings):
+    with tempfile.TemporaryDirectory() as workdir:
+        deck = Path(workdir) / "sweep.sp"
+        deck.write_text(sweep_deck(settings))
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
+                                capture_output=True, text=True, timeout=600)
+        output = Path(workdir) / "sweep.txt"
+        if result.returncode != 0 or not output.is_file():
+            sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
+            sys.exit(f"switch_tables.py: ngspice failed at {corner}")
+        data = np.loadtxt(output, ndmin=2)
+    if data.shape[1] != 1 + len(DEVICES):
+        sys.exit(f"switch_tables.py: unexpected columns at {corner}")
+    return data[:, 0], data[:, 1:]
+
+
+# ---- table ------------------------------------------------------------------------
+def write_table(corner, settings, voltage, current):
+    # ngspice reports the current into the probe source, which is negative here
+    conductance = np.abs(current) / PROBE_V
+    if np.any(conductance <= 0):
+        sys.exit(f"switch_tables.py: zero current at {corner}")
+    ron_w = WIDTH_UM / conductance
+    columns = dict(zip(DEVICES, ron_w.T))
+
+    # transmission gates of equal n and p widths, R times the width of one device
+    columns["tg"] = 1 / (1 / columns["nfet"] + 1 / columns["pfet"])
+    columns["tg_lvt_vref"] = 1 / (1 / columns["nfet_lvt"] + 1 / columns["pfet_lvt_vref"])
+
+    lengths = ", ".join(f"{name} L {spec[1]}" for name, spec in DEVICES.items())
+    path = TABLES / f"ron_{corner}.csv"
+    with path.open("w") as table:
+        table.write(f"# generated by {GENERATOR}: DC sweep of the node voltage, "
+                    f"{settings['lib']} {settings['vdd']} V {settings['temp']} C, "
+                    f"W {WIDTH_UM} um, {lengths}\n")
+        table.write(f"# NMOS bodies at 0, PMOS wells at vdd, or at {VREF} V for *_vref, tg columns are the "
+                    f"n and p devices of equal width in parallel\n")
+        table.write("V," + ",".join(columns) + "\n")
+        table.write("# V" + ",Ohm um" * len(columns) + "\n")
+        for row, v in enumerate(voltage):
+            values = ",".join(f"{columns[name][row]:.5g}" for name in columns)
+            table.write(f"{v:.3f},{values}\n")
+    return path, columns
+
+
+def main():
+    TABLES.mkdir(parents=True, exist_ok=True)
+    for corner, settings in CORNERS.items():
+        voltage, current = run_sweep(corner, settings)
+        path, columns = write_table(corner, settings, voltage, current)
+        worst = {name: values.max() for name, values in columns.items()}
+        summary = "  ".join(f"{name} {value:.0f}" for name, value in worst.items())
+        print(f"{path.relative_to(ROOT)}  worst Ohm um: {summary}")
+
+
+if __name__ == "__main__":
+    main()
