@@ -28,7 +28,9 @@ def main():
         channel.set_meta_off(True)
         trip, _ = bisect(lambda x: channel.convert(x).code >= 512, -TRIP_SPAN, TRIP_SPAN, TRIP_STEPS)
         channel.set_short(False)
-        last, _ = bisect(lambda x: channel.convert(x).code >= 513, trip + 0.5, trip + 1.5, 4)
+        # The first decision's offset differs from the later ones', so code 512
+        # need not be 1 LSB wide and the bracket starts at the trip point.
+        last, _ = bisect(lambda x: channel.convert(x).code >= 513, trip + 0.05, trip + 2.0, 5)
 
         # ---- whole conversions with the detector armed -------------------------------------
         channel.set_meta_off(False)

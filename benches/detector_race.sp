@@ -3,15 +3,15 @@ detector arbiter race between flag and ramp crossing
 * detector_race.sp    Arbiter outcome as flag races the ramp
 * ==============================================================================
 
-* ---- supplies ---------------------------------------------------------------------
+* ---- supplies ----------------------------------------------------------------
 vdut    vdd    0      {vdd}
 vdrv    vdrv   0      {vdd}
 
-* ---- bias current --------------------------------------------------------------------
+* ---- bias current ------------------------------------------------------------
 ibias   vdd    ibias  10u
 ribias  vdd    ibias  10meg
 
-* ---- clock and clear -------------------------------------------------------------------
+* ---- clock and clear ---------------------------------------------------------
 vclk    clks   0      pulse(0 {vdd} 4n  0.5n 0.5n 4n 12.5n)
 vclr    clrs   0      pulse({vdd} 0 1n  0.5n 0.5n 9.5n 12.5n)
 rclk    clks   clkin  50
@@ -20,7 +20,7 @@ xbclk   clkin  0 0 vdrv vdrv clk   sky130_fd_sc_hd__buf_4
 xbclr   clrin  0 0 vdrv vdrv clr   sky130_fd_sc_hd__buf_2
 cclk    clk    0      10f
 
-* ---- ramp code 16 ------------------------------------------------------------------------
+* ---- ramp code 16 ------------------------------------------------------------
 vlow    clow   0      0
 vhigh   chigh  0      {vdd}
 xbc0    clow   0 0 vdrv vdrv code0 sky130_fd_sc_hd__buf_1
@@ -29,7 +29,7 @@ xbc2    clow   0 0 vdrv vdrv code2 sky130_fd_sc_hd__buf_1
 xbc3    clow   0 0 vdrv vdrv code3 sky130_fd_sc_hd__buf_1
 xbc4    chigh  0 0 vdrv vdrv code4 sky130_fd_sc_hd__buf_1
 
-* ---- flag and test input -------------------------------------------------------------------
+* ---- flag and test input -----------------------------------------------------
 * The flag edges are placed by the control section once the crossing is known.
 vflag   flags  0      pwl(0 0 1 0)
 vmoff   moffs  0      pwl(0 0 1 0)
@@ -38,11 +38,11 @@ rmoff   moffs  moffin 50
 xbflag  flagin 0 0 vdrv vdrv flag  sky130_fd_sc_hd__buf_2
 xbmoff  moffin 0 0 vdrv vdrv meta_off sky130_fd_sc_hd__buf_1
 
-* ---- detector and ramp DAC ------------------------------------------------------------------
+* ---- detector and ramp DAC ---------------------------------------------------
 xdet    ramp clk flag clr meta_off en valid meta vdd 0 detector
 xdac    ibias code0 code1 code2 code3 code4 en ramp vdd 0 ramp_dac
 
-* ---- sequencer inputs as loads ----------------------------------------------------------------
+* ---- sequencer inputs as loads -----------------------------------------------
 xlv1    valid  0 0 vdrv vdrv lv1   sky130_fd_sc_hd__inv_1
 xlv2    valid  0 0 vdrv vdrv lv2   sky130_fd_sc_hd__inv_1
 xlm1    meta   0 0 vdrv vdrv lm1   sky130_fd_sc_hd__inv_1
@@ -57,7 +57,7 @@ croutm  meta   0      3f
 .control
 set num_threads=1
 
-* ---- decision list --------------------------------------------------------------------------
+* ---- decision list -----------------------------------------------------------
 * Skew is flag minus the tie, the flag time at which the arbiter changes its
 * answer. The last two decisions run with meta_off high, with the flag 0.3 ns
 * after and before the ramp crossing.
@@ -69,7 +69,7 @@ compose offskew values 300p (-300p)
 let nrace = length(skew)
 let ndec  = nrace + length(offskew)
 
-* ---- ramp crossing, flag held low -----------------------------------------------------------
+* ---- ramp crossing, flag held low --------------------------------------------
 * One flag edge late in the third decision gives the delay of the flag driver.
 let tprobe     = tclk0 + 2*period + 3e-9
 let tprobe_end = tprobe + 0.1e-9
@@ -82,7 +82,7 @@ set tflag0 = "$&tflag0"
 set tcross = "$&tcross"
 destroy all
 
-* ---- tie, by bisection on single decisions -----------------------------------------------------
+* ---- tie, by bisection on single decisions -----------------------------------
 set early = -30e-12
 set late  = 30e-12
 let step = 0
@@ -105,7 +105,7 @@ end
 let tie = ($early + $late)/2
 set tie = "$&tie"
 
-* ---- flag edges ---------------------------------------------------------------------------------
+* ---- flag edges --------------------------------------------------------------
 let flagpwl = 0*vector(8*ndec + 4)
 let k = 0
 while k < ndec
@@ -130,14 +130,16 @@ let toff_end = toff + 0.1e-9
 alter @vmoff[pwl] = [ 0 0 $&toff 0 $&toff_end $&vddc 1 $&vddc ]
 let tstop = tclk0 + ndec*period
 
-* ---- race ------------------------------------------------------------------------------------------
+* ---- race --------------------------------------------------------------------
 tran 5p $&tstop
 let both    = (v(valid) gt half) and (v(meta) gt half)
 let any     = (v(valid) gt half) or (v(meta) gt half)
 let nogrant = (v(xdet.grantv) lt half) and (v(xdet.grantm) lt half)
 
-* ---- outcome of each decision -----------------------------------------------------------------
-* Resolution runs from the first request at the arbiter to either grant.
+* ---- outcome of each decision ------------------------------------------------
+* Resolution runs from the first request at the arbiter to either grant. The
+* order is checked from 5 ps out, because the tie moves by about a picosecond
+* with the history of earlier decisions.
 let both_count  = 0
 let none_count  = 0
 let order_count = 0
@@ -165,10 +167,10 @@ while k < ndec
     if qany lt 0.5
       let none_count = none_count + 1
     end
-    if (skew[k] lt 0) and (qmeta gt half)
+    if (skew[k] le -5e-12) and (qmeta gt half)
       let order_count = order_count + 1
     end
-    if (skew[k] gt 0) and (qvalid gt half)
+    if (skew[k] ge 5e-12) and (qvalid gt half)
       let order_count = order_count + 1
     end
     if twaited gt resolve

@@ -3,17 +3,17 @@ detector window against ramp code, flag held low
 * detector_window.sp    Window, threshold and power of the detector
 * ==============================================================================
 
-* ---- supplies --------------------------------------------------------------------
+* ---- supplies ----------------------------------------------------------------
 * The detector, the ramp DAC and the bias source share vdut, so its current is
 * the power figure. Drivers and loads sit on their own supply.
 vdut    vdd    0      {vdd}
 vdrv    vdrv   0      {vdd}
 
-* ---- bias current -------------------------------------------------------------------
+* ---- bias current ------------------------------------------------------------
 ibias   vdd    ibias  10u
 ribias  vdd    ibias  10meg
 
-* ---- clock and clear ------------------------------------------------------------------
+* ---- clock and clear ---------------------------------------------------------
 * One decision each 12.5 ns, the rate of ten decisions in a 125 ns conversion.
 * clr pulses in the low phase, as sampling does in the channel.
 vclk    clks   0      pulse(0 {vdd} 4n  0.5n 0.5n 4n 12.5n)
@@ -24,7 +24,7 @@ xbclk   clkin  0 0 vdrv vdrv clk   sky130_fd_sc_hd__buf_4
 xbclr   clrin  0 0 vdrv vdrv clr   sky130_fd_sc_hd__buf_2
 cclk    clk    0      10f
 
-* ---- ramp code 0, 8, 16, 24, 31 ----------------------------------------------------------
+* ---- ramp code 0, 8, 16, 24, 31 ----------------------------------------------
 * Each code is held for four decisions and the last one is measured, because
 * the bias mirror needs tens of ns to settle after a code change.
 vcode0  cs0    0      pwl(0 0 200.5n 0 201n {vdd})
@@ -38,15 +38,15 @@ xbc2    cs2    0 0 vdrv vdrv code2 sky130_fd_sc_hd__buf_1
 xbc3    cs3    0 0 vdrv vdrv code3 sky130_fd_sc_hd__buf_1
 xbc4    cs4    0 0 vdrv vdrv code4 sky130_fd_sc_hd__buf_1
 
-* ---- flag and test input held low ------------------------------------------------------
+* ---- flag and test input held low --------------------------------------------
 vflag   flag   0      0
 vmoff   meta_off 0    0
 
-* ---- detector and ramp DAC --------------------------------------------------------------
+* ---- detector and ramp DAC ---------------------------------------------------
 xdet    ramp clk flag clr meta_off en valid meta vdd 0 detector
 xdac    ibias code0 code1 code2 code3 code4 en ramp vdd 0 ramp_dac
 
-* ---- sequencer inputs as loads ------------------------------------------------------------
+* ---- sequencer inputs as loads -----------------------------------------------
 xlv1    valid  0 0 vdrv vdrv lv1   sky130_fd_sc_hd__inv_1
 xlv2    valid  0 0 vdrv vdrv lv2   sky130_fd_sc_hd__inv_1
 xlm1    meta   0 0 vdrv vdrv lm1   sky130_fd_sc_hd__inv_1
@@ -63,7 +63,7 @@ set num_threads=1
 run
 let half = 0.5*v(vdd)[0]
 
-* ---- window, clk rise to meta rise -------------------------------------------------------
+* ---- window, clk rise to meta rise -------------------------------------------
 meas tran tw0  trig v(clk) val=half rise=4  targ v(meta) val=half rise=4
 meas tran tw8  trig v(clk) val=half rise=8  targ v(meta) val=half rise=8
 meas tran tw16 trig v(clk) val=half rise=12 targ v(meta) val=half rise=12
@@ -77,10 +77,10 @@ let window_c24_ns = tw24*1e9
 let window_c16_first_ns = tw16f*1e9
 let window_c31_ns = tw31*1e9
 
-* ---- threshold, where the first inverter crosses its own input ----------------------------
+* ---- threshold, ramp where rampb crosses it ----------------------------------
 meas tran v_m find v(ramp) when v(xdet.rampb)=v(ramp) cross=23
 
-* ---- average power of detector, ramp DAC and bias -----------------------------------------
+* ---- average power of detector, ramp DAC and bias ----------------------------
 meas tran idut avg i(vdut) from=0 to=250n
 let power_uw = -idut*v(vdd)[0]*1e6
 

@@ -1,96 +1,99 @@
 * ==============================================================================
-* ramp_dac.sp    5-bit binary current DAC for the detector ramp
+* ramp_dac.sp    Binary current DAC that charges the detector ramp
 * ==============================================================================
 .subckt ramp_dac ibias code0 code1 code2 code3 code4 en iout vdd vss
 
-* ---- bias mirror ---------------------------------------------------------------
-xnd     ibias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=8.4  l=1    ad=2.436 as=2.436 pd=17.38 ps=17.38  $ 10 uA at 1.2 uA/um
-xnm     pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=1.68 l=1    ad=0.487 as=0.487 pd=3.94  ps=3.94   $ 1:5, 2 uA into four units
-xpd0    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ four units, pbias settles in 40 ns
-xpd1    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ four units, pbias settles in 40 ns
-xpd2    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ four units, pbias settles in 40 ns
-xpd3    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ four units, pbias settles in 40 ns
+* ---- bias mirror -------------------------------------------------------------
+xnd     ibias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=8.4  l=1    ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 10 uA at 1.2 uA/um
+xnm     pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=0.84 l=1    ad=0.244 as=0.244 pd=2.26  ps=2.26  $ 1:10, 1 uA into two units
+xpd0    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode of two units, Iu = 0.5 uA
+xpd1    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode of two units, Iu = 0.5 uA
 
-* ---- base current, 10 units ------------------------------------------------------
-* Unit: lvt keeps the drain headroom at 1.62 V, 4 um2 holds sigma(Iu) near 5%.
-xb0     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xb1     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xb2     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xb3     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xb4     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xb5     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xb6     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xb7     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xb8     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xb9     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
+* ---- base current, 10 units --------------------------------------------------
+* Units are lvt for drain headroom at 1.62 V. L is 2 um, not longer, because a
+* code change moves the gate charge of the switched units and pbias must
+* recover within a clk half period.
+xb0     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb1     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb2     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb3     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb4     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb5     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb6     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb7     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb8     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb9     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
 
-* ---- bit 0, 1 unit -------------------------------------------------------------------
-xu0a    drn0   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
+* ---- bit 0, 1 unit -----------------------------------------------------------
+xu0a    drn0   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
 
-* ---- bit 1, 2 units ------------------------------------------------------------------
-xu1a    drn1   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu1b    drn1   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
+* ---- bit 1, 2 units ----------------------------------------------------------
+xu1a    drn1   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu1b    drn1   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
 
-* ---- bit 2, 4 units ------------------------------------------------------------------
-xu2a    drn2   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu2b    drn2   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu2c    drn2   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu2d    drn2   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
+* ---- bit 2, 4 units ----------------------------------------------------------
+xu2a    drn2   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu2b    drn2   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu2c    drn2   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu2d    drn2   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
 
-* ---- bit 3, 8 units ------------------------------------------------------------------
-xu3a    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu3b    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu3c    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu3d    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu3e    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu3f    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu3g    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu3h    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
+* ---- bit 3, 8 units ----------------------------------------------------------
+xu3a    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu3b    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu3c    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu3d    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu3e    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu3f    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu3g    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu3h    drn3   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
 
-* ---- bit 4, 16 units -----------------------------------------------------------------
-xu4a    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4b    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4c    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4d    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4e    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4f    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4g    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4h    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4i    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4j    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4k    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4l    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4m    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4n    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4o    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
-xu4p    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ unit
+* ---- bit 4, 16 units ---------------------------------------------------------
+xu4a    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4b    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4c    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4d    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4e    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4f    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4g    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4h    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4i    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4j    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4k    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4l    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4m    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4n    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4o    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xu4p    drn4   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
 
-* ---- bit select ------------------------------------------------------------------------
+* ---- bit select --------------------------------------------------------------
 * An unselected bit is left open at its drain. The code changes only while en
-* is low, so the charge it collects goes to the dump, never to the ramp.
-xci0n   codeb0 code0  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, static
-xci0p   codeb0 code0  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, static
-xci1n   codeb1 code1  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, static
-xci1p   codeb1 code1  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, static
-xci2n   codeb2 code2  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, static
-xci2p   codeb2 code2  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, static
-xci3n   codeb3 code3  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, static
-xci3p   codeb3 code3  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, static
-xci4n   codeb4 code4  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, static
-xci4p   codeb4 code4  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum, static
-xs0     sum    codeb0 drn0   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ standard Vt, lvt leaks half a unit at fast
-xs1     sum    codeb1 drn1   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ 1 uA, minimum
-xs2     sum    codeb2 drn2   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ 2 uA, minimum
-xs3     sum    codeb3 drn3   vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ 4 uA, 1.0 V source at slow
-xs4     sum    codeb4 drn4   vdd    sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94   $ 8 uA, 1.0 V source at slow
+* is low, so the charge it collects goes to the dump and never to the ramp.
+* Standard Vt switches, because lvt ones leak half a unit when off at fast.
+xci0n   codeb0 code0  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
+xci0p   codeb0 code0  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
+xci1n   codeb1 code1  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
+xci1p   codeb1 code1  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
+xci2n   codeb2 code2  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
+xci2p   codeb2 code2  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
+xci3n   codeb3 code3  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
+xci3p   codeb3 code3  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
+xci4n   codeb4 code4  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
+xci4p   codeb4 code4  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
+xs0     sum    codeb0 drn0   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 0.5 uA
+xs1     sum    codeb1 drn1   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 1 uA
+xs2     sum    codeb2 drn2   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 2 uA
+xs3     sum    codeb3 drn3   vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ 4 uA, source 1.0 V at slow
+xs4     sum    codeb4 drn4   vdd    sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ 8 uA, source 1.0 V at slow
 
-* ---- ramp steering ------------------------------------------------------------------------
-xeinn   enb    en     vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ drives one small gate
-xeinp   enb    en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ drives one small gate
-xon     iout   enb    sum    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ 20 uA at most, small gate kick on the ramp
-xoff    vss    en     sum    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ same as xon, so sum stays put
+* ---- ramp steering -----------------------------------------------------------
+* The two steering switches match, so sum sits at the same voltage whichever
+* way the current goes and nothing is shared with the ramp when en rises.
+xeinn   enb    en     vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ drives one small gate
+xeinp   enb    en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ drives one small gate
+xon     iout   enb    sum    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 21 uA at most, small gate kick on the ramp
+xoff    vss    en     sum    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ matches xon
 
-* ---- wire loads -----------------------------------------------------------------------------
+* ---- wire loads --------------------------------------------------------------
 cwpbias pbias  vss    6f   $ wire load, remove when drawn
 cwsum   sum    vss    3f   $ wire load, remove when drawn
 cwdrn0  drn0   vss    0.5f $ wire load, remove when drawn

@@ -7,7 +7,8 @@ ovemeta design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had
 no part in it and were given only the requirements and the plan. A second
-reading of the plan added cases C1 to C4. The table below holds each finding,
+reading of the plan added cases C1 to C4, and minor findings close the
+section. The table below holds each finding,
 its severity, the fix or the reason for none, and the test or run that
 covers it.
 
@@ -79,3 +80,62 @@ covers it.
      - None. The set rule moves every transition by the threshold, an offset,
        while the threshold is below 0.5 LSB.
      - model bench, not built yet
+   * - C1
+     - With a 5-bit code on a base of 10 Iu, one code step near the slow end
+       moves the window by more than 1 tau of the 17 tau it spans, so the
+       search and the scaling can each land 0.5 step off, and single runs at
+       three corners can pass by luck.
+     - serious
+     - Open. The step in tau and the calibrated codes are measured at every
+       corner first; a second ramp-capacitor range chosen by one more
+       calibration trial is the candidate fix.
+     - calibration bench at every corner and over 10 mismatch samples;
+       signoff/pending while a row misses
+   * - C2
+     - A drop of vdd or temperature after calibration shortens the window
+       while the comparator slows, which can raise the threshold above 1 LSB.
+     - serious
+     - Open. A recalibration is made by pulsing rst_n between bursts. The
+       drift that one calibration covers is still to be measured.
+     - not built yet (signoff/pending)
+   * - C3
+     - A scaled code below zero wraps to 31 in five bits and cal_error stays
+       low.
+     - serious
+     - The scaled code is computed signed, clamped to 0 to 31, and cal_error
+       is asserted whenever it is clamped.
+     - rtl/calibration.sv; the logic bench with search results of 1 is not
+       built yet
+   * - C4
+     - Decisions after the first get only a short reset of the ramp, so a
+       window measured on the first decision alone can hide a threshold near
+       1 LSB on the others.
+     - serious
+     - The LSB decision's thresholds are measured too, as rows of the
+       project's own configuration (window_last_low, window_last_high).
+     - conversion bench at every corner
+
+2 Minor findings
+================
+
+The minor findings below were checked when the blocks were designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Finding
+     - Outcome
+   * - Input gates near threshold at ss, 1.62 V, -40 C for inputs of 0.7 to
+       0.8 V
+     - lvt pair with the PMOS well at vrefp; 285 Ohm worst case for the
+       16-unit switch at slow (switch_ron, input_switch row)
+   * - ref_decap sized at the fast corner
+     - 5 pF on each reference, droop recovered within 0.68 ns at fast
+       (dac_settle)
+   * - Ramp enable steers the mirror current
+     - the ramp DAC steers into a dump path, so no mirror drain floats
+   * - ibias flows into the pin
+     - an NMOS diode takes it ahead of the PMOS mirror
+   * - Decision time at the slow corner
+     - 1.07 ns for 1 LSB at slow (comparator_decision row)

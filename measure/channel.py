@@ -65,7 +65,7 @@ class Channel:
 
     def start(self):
         """Set up the simulator and run through reset and calibration."""
-        for line in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1",
+        for line in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue",
                      "option klu", "save time " + " ".join(PROBES)):
             self.session.command(line)
         # calibration must be over by the 16th clock edge (2 us)

@@ -27,9 +27,11 @@ CONTROLLED_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ct
                                    ctypes.c_int, ctypes.c_void_p)
 
 # Lines of ngspice's output that void a run. Node listings contain names such
-# as cal_error, so only a line that starts with "error" counts as one.
+# as cal_error, so only a line that starts with "error" counts as one. A pause
+# at a breakpoint can print "too many iterations without convergence" with the
+# transient intact, so that line is left to the check on the time reached.
 FATAL = ("timestep too small", "singular matrix", "simulation interrupted due to error",
-         "doanalyses: too many iterations")
+         "simulation(s) aborted")
 
 
 class Session:

@@ -3,8 +3,8 @@
 // =============================================================================
 module calibration #(
     parameter int BASE        = 10,   // I0 in units of Iu
-    parameter int RATIO_NUM   = 6,    // window ratio K = RATIO_NUM / RATIO_DEN
-    parameter int RATIO_DEN   = 5
+    parameter int RATIO_NUM   = 4,    // window ratio K = RATIO_NUM / RATIO_DEN
+    parameter int RATIO_DEN   = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,

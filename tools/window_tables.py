@@ -9,7 +9,6 @@ Run from the repository root with PDK_ROOT set:  python3 tools/window_tables.py
 """
 
 import os
-import re
 import subprocess
 import sys
 import tempfile
