@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ovemeta.toml
 RTL     := rtl/calibration_cosim.sv rtl/calibration.sv
 
-.PHONY: all rtl sine test pytest signoff pending clean
+.PHONY: all rtl sine test pytest signoff pending clean last-decision
 
 all: rtl
 
@@ -41,3 +41,10 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---- sweeps outside CI ------------------------------------------------------------
+# The thresholds of the LSB decision take whole conversions, so they run here
+# and their results are recorded in the README.
+last-decision: rtl
+	$(SIGNOFF) sim sweeps/last_decision.toml last_decision --corner tt,slow,fast --samples 0 \
+	    --out build/signoff/last_decision

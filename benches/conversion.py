@@ -1,21 +1,19 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# conversion.py    Longest conversion and the last decision's thresholds
+# conversion.py    Longest conversion near the MSB and the LSB
 # ==============================================================================
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.channel import Channel  # noqa: E402
-from measure.search import bisect, window_limits  # noqa: E402
+from measure.search import bisect  # noqa: E402
 
 # ---- inputs and searches (LSB) ---------------------------------------------------------
 TRIP_SPAN = 3.0
 TRIP_STEPS = 7
 NEAR = 0.05                 # from the MSB and from the 512/513 transition
 EDGE = (0.15, 0.3)          # either side of the trip point, around the detector's threshold
-LAST_SPAN = 0.7             # stays clear of the neighbouring transitions
-LAST_STEPS = 3
 
 
 def main():
@@ -37,14 +35,6 @@ def main():
         inputs = [trip - NEAR, trip + NEAR, last - NEAR, last + NEAR]
         inputs += [trip + sign * edge for edge in EDGE for sign in (1, -1)]
         results = [channel.convert(x) for x in inputs]
-
-        # ---- thresholds of the last decision -------------------------------------------------
-        def fires(x):
-            return channel.convert(x).meta_decision == 0
-
-        upper, _ = bisect(fires, last, last + LAST_SPAN, LAST_STEPS)
-        lower, _ = bisect(fires, last - LAST_SPAN, last, LAST_STEPS)
-        low, high = window_limits(upper - last, lower - last)
     finally:
         channel.close()
 
@@ -57,10 +47,6 @@ def main():
     print(f"msb_time_ns = {max(r.time_ns for r in results[:2]):.3f}")
     print(f"lsb_time_ns = {max(r.time_ns for r in results[2:4]):.3f}")
     print(f"code_errors = {wrong}")
-    print(f"last_upper_lsb = {upper - last:.4f}")
-    print(f"last_lower_lsb = {last - lower:.4f}")
-    print(f"last_low_lsb = {low:.4f}")
-    print(f"last_high_lsb = {high:.4f}")
 
 
 if __name__ == "__main__":

@@ -18,6 +18,6 @@ save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(clk) 
 + v(vinp) v(vinn) i(vsupply) i(vrefsrc) i(vcmsrc) v(ibias) v(vdd) v(vref_src) v(vcm_src)
 tran 5n 4.15u
 write sine.raw
-rusage totiter
+rusage everything
 .endc
 .end

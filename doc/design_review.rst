@@ -38,8 +38,9 @@ covers it.
      - The detector arbitrates flag against the ramp and gives exactly one of
        valid and meta. The sequencer clocks only on valid or meta, and meta
        forces a one into the bit being resolved.
-     - conversion bench (inputs 0.1 to 0.4 LSB either side of the trip point,
-       code_errors); detector_race bench
+     - conversion bench (inputs 0.15 and 0.3 LSB either side of the trip
+       point, set_rule_bit row); detector_race bench (detector_exclusive and
+       detector_decides rows)
    * - R3
      - A 5-bit code with a base of 16 units spans too little current to track
        the comparator over the corners.
@@ -111,9 +112,10 @@ covers it.
        window measured on the first decision alone can hide a threshold near
        1 LSB on the others.
      - serious
-     - The LSB decision's thresholds are measured too, as rows of the
-       project's own configuration (window_last_low, window_last_high).
-     - conversion bench at every corner
+     - The LSB decision's thresholds are measured too, against the same
+       limits. Each takes whole conversions, so this is a sweep outside CI
+       whose results are recorded in the README.
+     - make last-decision (benches/last_decision.py) at every corner
 
 2 Minor findings
 ================

@@ -147,4 +147,9 @@ class Channel:
         return (finished[0] - release[0]) * 1e6, bool(error), code
 
     def close(self):
-        self.session.close()
+        # CPU time goes to the session log, unless the run has already failed
+        try:
+            if not self.session.faults and self.session.exited is None:
+                self.session.command("rusage everything")
+        finally:
+            self.session.close()
