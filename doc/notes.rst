@@ -70,3 +70,74 @@ the input gate. The switch drivers now give smp priority over up and dn.
 A first sequencer run with a 10 ps print step took 2.5 CPU minutes for 60 ns,
 because ngspice limits its step to the print step. The decks use 0.5 ns and
 leave the step to the truncation error control.
+
+1.9 Comparator latch too slow at the slow corner
+------------------------------------------------
+
+With standard-threshold devices in the cross-coupled pairs, tau was about
+210 ps at slow, because the 0.72 V balance point leaves both pairs near
+threshold. Both pairs are lvt now (84 ps at slow, comparator_decision).
+
+1.10 Comparator offset and false flag
+--------------------------------------
+
+A small cross-coupled PMOS pair gave about 3.9 mV of offset, since its
+threshold mismatch reaches the input with a weight of about 0.3. It is now
+W 12, L 0.5 (2.45 mV sigma over 10 samples). At slow both latch nodes sat at
+0.77 V at balance, above the output inverters' threshold, so the flag rose
+with both outputs high. The inverters' PMOS are lvt now, which keeps the
+latch inputs apart at balance.
+
+1.11 Comparator slower at fast than at tt
+-----------------------------------------
+
+A W 4 tail drooped in reset and recharged slowly, so decisions at fast took
+1.07 ns at 2.1 mV. A W 8 tail brought them to about 0.6 ns, at a cost in
+energy (1.85 pJ a decision at tt, over the 1.5 pJ budget).
+
+1.12 Detector window and arbiter
+--------------------------------
+
+The first threshold stage had a keeper whose gate sat on the ramp, which made
+the window far too long. Its gate is tied low as a weak load now. lvt bit
+switches of the ramp DAC leaked when off, so bit 0 was worth a quarter of a
+unit at fast; they are standard devices now. The ramp ran to vdd after a
+meta decision and disturbed the mirror, so the enable now falls at the
+crossing. The arbiter stayed metastable for about 1 ns at slow with regular
+devices, and its cross-coupled pair is lvt now.
+
+1.13 Window ratio 6/5 misses at slow
+------------------------------------
+
+The window has a fixed part (ramp start, threshold stage, arbiter) that does
+not scale with the ramp current, so scaling the current by 6/5 lengthens the
+whole window by less. The predicted threshold at slow was 1.26 LSB for a
+residue of 4 LSB (tools/window_tables.py). A residue of 2 LSB would have
+fixed it but lies within three sigma of the comparator offset, so the ratio
+moved to 4/3 (predicted 0.23, 0.61 and 0.23 LSB at tt, slow and fast).
+
+1.14 Code 512 narrower than 1 LSB
+---------------------------------
+
+At fast the 512 to 513 transition lies less than 0.5 LSB above the MSB trip
+point (conversion bench, detector off). The first decision follows a long
+comparator reset and sees another offset than the later ones, which appears
+as DNL at mid-scale. The bench's bracket for that transition now starts at
+the trip point. The cause in the comparator is still to be removed.
+
+1.15 Channel simulation cost
+----------------------------
+
+The first 16-sample sine took 39 CPU minutes at tt, about 1.7 CPU minutes for
+each conversion of ten decisions, so the planned searches would have taken
+hours. Search conversions now end after their first decisions through a second
+clock edge 20 ns after sampling, which the sequencer treats as an open
+conversion, and the LSB-decision thresholds run outside CI.
+
+1.16 Reset test read known outputs as unknown
+---------------------------------------------
+
+In Icarus 13, $isunknown on a concatenation reported unknowns while every bit
+printed as 0 or 1. The bench tests the XOR reduction against 1'bx instead,
+and was checked against a copy of the logic with one reset removed (33
+unknowns counted).

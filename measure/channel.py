@@ -47,6 +47,7 @@ class Channel:
         self.session = Session(deck, self.run / f"{name}.log")
         self.edge = 0
         self.meta_off = False
+        self.short = False
 
     def _deck(self, name):
         fixture = (ROOT / "benches" / "channel_fixture.sp").read_text().replace("$ROOT", str(ROOT))
@@ -82,6 +83,7 @@ class Channel:
         so only the first decisions are simulated. Searches that need the
         MSB decision alone use it to save CPU time.
         """
+        self.short = enabled
         low = -self.vdd if enabled else 0.0
         period = self.period
         self.session.command(f"alter @vshort[pulse] = [ 0 {low} 38n 0.5n 0.5n 1.5n {period:.6e} ]")
@@ -112,7 +114,11 @@ class Channel:
         clock = clock[(clock > begin - 1e-9) & (clock < begin + 3e-9)]
         done = signals.crossings(time, wave["v(done)"], half)
         done = done[(done > begin) & (done < end)]
-        if clock.size != 1 or done.size != 1:
+        # A short conversion that ended before the second clock rise is
+        # followed by a second one, started by that rise. The first end is
+        # the one that belongs to this input.
+        most = 2 if self.short else 1
+        if clock.size != 1 or not 1 <= done.size <= most:
             raise SimulationError(f"conversion at {begin * 1e9:.1f} ns: {clock.size} clock edges, "
                                   f"{done.size} ends")
 
