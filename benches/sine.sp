@@ -1,4 +1,7 @@
 * ovemeta sine bench: calibration, then 16 conversions of a full-scale sine
+* ==============================================================================
+* sine.sp          Calibration, then a 16-sample full-scale sine
+* ==============================================================================
 .param t_reset  = 102n
 .param t_record = 2.0u
 .param f_input  = {3*fsample/16}
