@@ -141,3 +141,22 @@ In Icarus 13, $isunknown on a concatenation reported unknowns while every bit
 printed as 0 or 1. The bench tests the XOR reduction against 1'bx instead,
 and was checked against a copy of the logic with one reset removed (33
 unknowns counted).
+
+1.17 Threshold too small at the slow corner
+-------------------------------------------
+
+With the window ratio at 4/3 the detector stops firing about 0.08 LSB above
+the trip point at slow (calibration bench, first decision), under the 0.1 LSB
+limit, and the calibration raises cal_error there (sine bench, slow). At tt and
+fast the upper threshold is 0.58 and 0.17 LSB. The window is too long at slow,
+so the calibrated current is too small, which points at the search ending at a
+range limit. The row stays open in signoff/pending; the next attempt moves
+the code range at the slow end (the second ramp range of case C1).
+
+1.18 Short search conversions ran a second conversion
+-----------------------------------------------------
+
+When the detector ended a search conversion before the second clock rise,
+that rise started a new, whole conversion: the measurement saw two ends and
+the CPU time doubled for those probes. The controller now pauses 4 ns before
+the second rise and drops it for a conversion that has already ended.

@@ -23,6 +23,7 @@ PROBES = ["v(clk)", "v(done)", "v(meta)", "v(cal_done)", "v(cal_error)", "v(rst_
 T_RESET = 102e-9
 FIRST_EDGE = 20e-9
 LEAD = 30e-9
+SECOND_EDGE = 20e-9      # second clock rise of a short conversion, after its sampling edge
 
 
 @dataclass
@@ -84,6 +85,9 @@ class Channel:
         MSB decision alone use it to save CPU time.
         """
         self.short = enabled
+        self._second_edge(enabled)
+
+    def _second_edge(self, enabled):
         low = -self.vdd if enabled else 0.0
         period = self.period
         self.session.command(f"alter @vshort[pulse] = [ 0 {low} 38n 0.5n 0.5n 1.5n {period:.6e} ]")
@@ -100,6 +104,17 @@ class Channel:
         begin = self._edge_time(self.edge)
         self.edge += 1
         end = self._edge_time(self.edge) - LEAD
+
+        # A conversion that the detector has already ended must not meet the
+        # second clock rise, which would start a whole new one.
+        if self.short:
+            self.session.advance(begin + SECOND_EDGE - 4e-9)
+            ended = signals.crossings(self.session.vector("time"), self.session.vector("v(done)"),
+                                      self.vdd / 2)
+            if np.any(ended > begin):
+                self._second_edge(False)
+                self.session.advance(begin + SECOND_EDGE + 3e-9)
+                self._second_edge(True)
         self.session.advance(end)
         return self._result(input_lsb, begin, end)
 
@@ -114,11 +129,7 @@ class Channel:
         clock = clock[(clock > begin - 1e-9) & (clock < begin + 3e-9)]
         done = signals.crossings(time, wave["v(done)"], half)
         done = done[(done > begin) & (done < end)]
-        # A short conversion that ended before the second clock rise is
-        # followed by a second one, started by that rise. The first end is
-        # the one that belongs to this input.
-        most = 2 if self.short else 1
-        if clock.size != 1 or not 1 <= done.size <= most:
+        if clock.size != 1 or done.size != 1:
             raise SimulationError(f"conversion at {begin * 1e9:.1f} ns: {clock.size} clock edges, "
                                   f"{done.size} ends")
 

@@ -38,7 +38,32 @@ the sequencer as extracted by Magic. The run that made each figure is named
 in the last column. Rows that miss stand in signoff/pending with their
 figure, and `make test` prints that list.
 
-RESULTS_TABLE
+Sine, block and logic figures come from the clean-clone run of `.ci/run`
+on 2026-12-24 (sine post-processed by benches/sine_post.py from its raw
+files), and block figures from `signoff sim` of the same commit. The
+conversion and calibration figures of that commit were not complete when this
+README was written, so they are marked "pending run" and the next `make test`
+prints them.
+
+| Row | Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|---|
+| channel_typical | sine error at tt | max 2 LSB | 0.556 |  |  | sine |
+| sine_error | sine error | max 2 LSB | 0.556 | 0.542 | 0.781 | sine |
+| power | total power, 8 MS/s | max 0.5 mW | 0.327 |  |  | sine |
+| conversion_time | longest conversion | max 90 ns | pending run | pending run | pending run | conversion |
+| window_low | smaller threshold, first decision | min 0.1 LSB | pending run | pending run | pending run | calibration |
+| window_high | larger threshold, first decision | max 1.0 LSB | pending run | pending run | pending run | calibration |
+| calibration_time | reset release to cal_done | max 2 us | pending run | pending run | pending run | calibration |
+| set_rule_bit | wrong bit set at the detector edge | max 0 | pending run | pending run | pending run | conversion |
+| noise_stretch | comparator noise (.noise estimate) | max 0.35 LSB rms | 0.0475 | 0.0347 | 0.0621 | noise |
+| comparator_decision | comparator, 1 LSB decision | max 1.5 ns | 0.815 | 1.07 | 0.762 | comparator_decision |
+| input_switch | 16-unit input switch | max 300 Ohm | 108 | 285 | 67.4 | switch_ron |
+| dac_settling | DAC settling to 0.5 LSB | max 2 ns | 0.855 | 1.44 | 0.765 | dac_settle |
+| detector_exclusive | valid and meta both asserted | max 0 | 0 | 0 | 0 | detector_race |
+| detector_decides | neither valid nor meta | max 0 | 0 | 0 | 0 | detector_race |
+| logic_bench | logic bench failures | max 0 | 0 |  |  | logic |
+| logic_reset | unknown outputs after reset | max 0 | 0 |  |  | logic |
+
 
 ## 3 Commands
 
@@ -59,7 +84,32 @@ files.
 
 ## 4 Measurements for the next step
 
-MEASUREMENTS
+The figures below are from the schematic runs named with them.
+
+| Measurement | tt | slow | fast | Run |
+|---|---|---|---|---|
+| wall time of the sine bench (4.15 us simulated) | 74 min | 76 min | 71 min | `.ci/run`, ngspice "Total elapsed time", with more runs than cores |
+| CPU minutes a simulated microsecond, sine bench | about 13 | about 13 | about 13 | same runs, CPU time read with ps (53 min at 4.15 us, tt) |
+| CPU minutes for one conversion of ten decisions | 1.7 | not measured | not measured | first conversion bench run, tt |
+| comparator tau | 48.2 ps | 84.1 ps | 41.7 ps | comparator_decision |
+| comparator t0 (t = t0 + tau ln(1 V / x)) | 0.518 ns | 0.547 ns | 0.505 ns | comparator_decision |
+| detector window at code 16 | 1.04 ns | 1.60 ns | 0.77 ns | detector_window |
+| window at code 16 in units of tau | 21.5 | 19.0 | 18.4 | from the two rows above |
+| window step a code at code 16 (estimate) | 0.37 tau | 0.21 tau | 0.85 tau | tools/window_tables.py |
+| calibration done after reset release | 1.73 us | 1.73 us | 1.73 us | sine bench (cal_done at 1.834 us, rst_n released at 102 ns) |
+| cal_error after calibration | 0 | 1 | 0 | sine bench |
+| calibrated code and thresholds | pending run | pending run | pending run | calibration bench |
+| CPU time of the whole CI run | not complete | | | see the closing paragraph |
+
+The channel costs far more than the 2 CPU minutes a simulated microsecond
+that the plan assumed, because every decision moves the comparator, detector,
+sequencer and DAC at once, so ngspice keeps steps of about 25 ps through a
+whole conversion (1600 time points a conversion at tt). The searches therefore
+cut their conversions short with a second clock edge, and the LSB-decision
+thresholds are a sweep outside CI (`make last-decision`), which has not
+completed a run yet. A whole `make test`, with ten mismatch samples of the
+calibration bench, is estimated at 100 minutes on 8 cores.
+
 
 ## 5 Repository
 
