@@ -41,20 +41,25 @@ figure, and `make test` prints that list.
 Sine, block and logic figures come from the clean-clone run of `.ci/run`
 on 2026-12-24 (sine post-processed by benches/sine_post.py from its raw
 files), and block figures from `signoff sim` of the same commit. The
-conversion and calibration figures of that commit were not complete when this
-README was written, so they are marked "pending run" and the next `make test`
-prints them.
+conversion and calibration runs of that clean clone were lost (memory ran out
+with other runs on the machine, and the calibration bench then had a
+measurement fault, since fixed). Their figures here are read from the
+conversions logged by `signoff sim` runs of commit a726332 at each corner
+(build/signoff/calcorners and convcorners), whose searches had not finished
+when this was written, so thresholds are the last bracket and "so far" means
+the conversions done. The ten mismatch samples of the calibration rows have
+not completed a run.
 
 | Row | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
 | channel_typical | sine error at tt | max 2 LSB | 0.556 |  |  | sine |
 | sine_error | sine error | max 2 LSB | 0.556 | 0.542 | 0.781 | sine |
 | power | total power, 8 MS/s | max 0.5 mW | 0.327 |  |  | sine |
-| conversion_time | longest conversion | max 90 ns | pending run | pending run | pending run | conversion |
-| window_low | smaller threshold, first decision | min 0.1 LSB | pending run | pending run | pending run | calibration |
-| window_high | larger threshold, first decision | max 1.0 LSB | pending run | pending run | pending run | calibration |
-| calibration_time | reset release to cal_done | max 2 us | pending run | pending run | pending run | calibration |
-| set_rule_bit | wrong bit set at the detector edge | max 0 | pending run | pending run | pending run | conversion |
+| conversion_time | longest conversion | max 90 ns | 42.7 | 66.9 | 33.4 | conversion (partial run, see below) |
+| window_low | smaller threshold, first decision | min 0.1 LSB | about 0.56 | under 0.03 (missed) | about 0.16 | calibration (partial run, see below) |
+| window_high | larger threshold, first decision | max 1.0 LSB | about 0.58 | about 0.08 | about 0.17 | calibration (partial run, see below) |
+| calibration_time | reset release to cal_done | max 2 us | 1.73 | 1.73 | 1.73 | sine (cal_done at 1.834 us, release at 102 ns) |
+| set_rule_bit | wrong bit set at the detector edge | max 0 | 0 so far | 0 so far | 0 so far | conversion (partial run, see below) |
 | noise_stretch | comparator noise (.noise estimate) | max 0.35 LSB rms | 0.0475 | 0.0347 | 0.0621 | noise |
 | comparator_decision | comparator, 1 LSB decision | max 1.5 ns | 0.815 | 1.07 | 0.762 | comparator_decision |
 | input_switch | 16-unit input switch | max 300 Ohm | 108 | 285 | 67.4 | switch_ron |
@@ -98,7 +103,8 @@ The figures below are from the schematic runs named with them.
 | window step a code at code 16 (estimate) | 0.37 tau | 0.21 tau | 0.85 tau | tools/window_tables.py |
 | calibration done after reset release | 1.73 us | 1.73 us | 1.73 us | sine bench (cal_done at 1.834 us, rst_n released at 102 ns) |
 | cal_error after calibration | 0 | 1 | 0 | sine bench |
-| calibrated code and thresholds | pending run | pending run | pending run | calibration bench |
+| first-decision thresholds, lower and upper side | 0.56, 0.58 LSB | under 0.03, 0.08 LSB | 0.16, 0.17 LSB | calibration, partial runs |
+| calibrated ramp code | not yet printed | not yet printed | not yet printed | calibration bench prints ramp_code |
 | CPU time of the whole CI run | not complete | | | see the closing paragraph |
 
 The channel costs far more than the 2 CPU minutes a simulated microsecond
