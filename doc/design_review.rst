@@ -59,7 +59,7 @@ covers it.
      - serious
      - The +r and -r searches alternate cycle by cycle with their own
        registers, and the code moves on the falling edge of clk.
-     - calibration bench (time_us); logic bench not built yet
+     - calibration bench (time_us); logic bench (benches/logic_tb.sv)
    * - R6
      - A search that restarts the transient repeats the calibration at every
        step.
@@ -105,8 +105,8 @@ covers it.
      - serious
      - The scaled code is computed signed, clamped to 0 to 31, and cal_error
        is asserted whenever it is clamped.
-     - rtl/calibration.sv; the logic bench with search results of 1 is not
-       built yet
+     - logic bench with searches ending at 0 and at 1, and a planted fault
+       that drops the clamp
    * - C4
      - Decisions after the first get only a short reset of the ramp, so a
        window measured on the first decision alone can hide a threshold near
@@ -115,7 +115,8 @@ covers it.
      - The LSB decision's thresholds are measured too, against the same
        limits. Each takes whole conversions, so this is a sweep outside CI
        whose results are recorded in the README.
-     - make last-decision (benches/last_decision.py) at every corner
+     - make last-decision (benches/last_decision.py); not yet run to the
+       end, so the case stays open
 
 2 Minor findings
 ================
