@@ -7,7 +7,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.channel import Channel  # noqa: E402
-from measure.search import bisect  # noqa: E402
 
 # ---- inputs and searches (LSB) ---------------------------------------------------------
 TRIP_SPAN = 3.0
@@ -22,13 +21,8 @@ def main():
         channel.start()
 
         # ---- transitions with the detector off ------------------------------------------
-        channel.set_short(True)
-        channel.set_meta_off(True)
-        trip, _ = bisect(lambda x: channel.convert(x).code >= 512, -TRIP_SPAN, TRIP_SPAN, TRIP_STEPS)
-        channel.set_short(False)
-        # The first decision's offset differs from the later ones', so code 512
-        # need not be 1 LSB wide and the bracket starts at the trip point.
-        last, _ = bisect(lambda x: channel.convert(x).code >= 513, trip + 0.05, trip + 2.0, 5)
+        trip = channel.msb_trip(TRIP_SPAN, TRIP_STEPS)
+        last = channel.lsb_transition(trip, 5)
 
         # ---- whole conversions with the detector armed -------------------------------------
         channel.set_meta_off(False)

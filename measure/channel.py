@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import BITS, LSB, signals
+from .search import bisect
 from .session import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -147,6 +148,38 @@ class Channel:
         result = Conversion(input_lsb, code, (done[0] - clock[0]) * 1e9, meta, decision)
         print(f"{'off' if self.meta_off else 'on '} {result}", file=sys.stderr)
         return result
+
+    # ---- searches ------------------------------------------------------------------
+    def msb_trip(self, span, steps):
+        """MSB trip point in LSB, with the detector off and short conversions."""
+        self.set_short(True)
+        self.set_meta_off(True)
+        trip, _ = bisect(lambda x: self.convert(x).code >= 512, -span, span, steps)
+        return trip
+
+    def lsb_transition(self, trip, steps):
+        """The 512 to 513 transition in LSB, with whole conversions.
+
+        The first decision's offset differs from the later ones', so code 512
+        need not be 1 LSB wide and the bracket starts at the trip point.
+        """
+        self.set_short(False)
+        transition, _ = bisect(lambda x: self.convert(x).code >= 513, trip + 0.05, trip + 2.0, steps)
+        return transition
+
+    def thresholds(self, centre, span, steps, decision):
+        """Distances above and below centre at which the detector stops firing.
+
+        The detector is armed, and only a meta of the given decision counts.
+        """
+        self.set_meta_off(False)
+
+        def fires(x):
+            return self.convert(x).meta_decision == decision
+
+        upper, _ = bisect(fires, centre, centre + span, steps)
+        lower, _ = bisect(fires, centre - span, centre, steps)
+        return upper - centre, centre - lower
 
     def calibration(self):
         """Time from the release of rst_n to cal_done, cal_error and the ramp code."""
