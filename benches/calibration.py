@@ -21,6 +21,7 @@ def main():
     try:
         channel.start()
         time_us, error, code = channel.calibration()
+        print(f"calibration: {time_us:.4f} us, cal_error {int(error)}, code {code}", file=sys.stderr)
 
         # Only the first decision is needed, so every conversion is cut short.
         trip = channel.msb_trip(TRIP_SPAN, TRIP_STEPS)

@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.channel import Channel  # noqa: E402
+from measure.search import code_errors  # noqa: E402
 
 # ---- inputs and searches (LSB) ---------------------------------------------------------
 TRIP_SPAN = 3.0
@@ -32,10 +33,10 @@ def main():
     finally:
         channel.close()
 
-    # Near the MSB the code may be 511 or 512 (the set rule gives 512), and 512
-    # or 513 near the LSB transition. Anything else means a wrong bit was set.
-    allowed = [(511, 512)] * 2 + [(512, 513)] * 2 + [(512,), (511, 512)] * len(EDGE)
-    wrong = sum(1 for result, codes in zip(results, allowed) if result.code not in codes)
+    # The set rule leaves an error below the detector's threshold, under 1 LSB,
+    # so a code more than one step from the ideal code of its input (anchored
+    # at the measured trip point) means that a wrong bit was set.
+    wrong = code_errors([r.input_lsb for r in results], [r.code for r in results], trip)
 
     print(f"time_ns = {max(r.time_ns for r in results):.3f}")
     print(f"msb_time_ns = {max(r.time_ns for r in results[:2]):.3f}")

@@ -5,9 +5,9 @@
 
 * ---- bias mirror -------------------------------------------------------------
 xnd     ibias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=8.4  l=1    ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 10 uA at 1.2 uA/um
-xnm     pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=0.84 l=1    ad=0.244 as=0.244 pd=2.26  ps=2.26  $ 1:10, 1 uA into two units
-xpd0    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode of two units, Iu = 0.5 uA
-xpd1    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode of two units, Iu = 0.5 uA
+xnm     pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=1.26 l=1    ad=0.365 as=0.365 pd=3.1   ps=3.1   $ 3:20, 1.5 uA into two units
+xpd0    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode of two units, Iu = 0.75 uA
+xpd1    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode of two units, Iu = 0.75 uA
 
 * ---- base current, 10 units --------------------------------------------------
 * Units are lvt for drain headroom at 1.62 V. L is 2 um, not longer, because a
@@ -79,19 +79,19 @@ xci3n   codeb3 code3  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad
 xci3p   codeb3 code3  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
 xci4n   codeb4 code4  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
 xci4p   codeb4 code4  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
-xs0     sum    codeb0 drn0   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 0.5 uA
-xs1     sum    codeb1 drn1   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 1 uA
-xs2     sum    codeb2 drn2   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 2 uA
-xs3     sum    codeb3 drn3   vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ 4 uA, source 1.0 V at slow
-xs4     sum    codeb4 drn4   vdd    sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ 8 uA, source 1.0 V at slow
+xs0     sum    codeb0 drn0   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 0.75 uA
+xs1     sum    codeb1 drn1   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 1.5 uA
+xs2     sum    codeb2 drn2   vdd    sky130_fd_pr__pfet_01v8     w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84  ps=1.84  $ 3 uA
+xs3     sum    codeb3 drn3   vdd    sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ 6 uA, source 1.0 V at slow
+xs4     sum    codeb4 drn4   vdd    sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62  ps=5.62  $ 12 uA, source 1.0 V at slow
 
 * ---- ramp steering -----------------------------------------------------------
 * The two steering switches match, so sum sits at the same voltage whichever
 * way the current goes and nothing is shared with the ramp when en rises.
 xeinn   enb    en     vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ drives one small gate
 xeinp   enb    en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ drives one small gate
-xon     iout   enb    sum    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 21 uA at most, small gate kick on the ramp
-xoff    vss    en     sum    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ matches xon
+xon     iout   enb    sum    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.183 as=0.183 pd=1.84  ps=1.84  $ 31 uA at most, small gate kick on the ramp
+xoff    vss    en     sum    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.183 as=0.183 pd=1.84  ps=1.84  $ matches xon
 
 * ---- wire loads --------------------------------------------------------------
 cwpbias pbias  vss    6f   $ wire load, remove when drawn

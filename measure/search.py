@@ -1,6 +1,9 @@
 # ==============================================================================
 # search.py    Bisection on a converter response
 # ==============================================================================
+import math
+
+
 class SearchError(Exception):
     pass
 
@@ -40,3 +43,11 @@ def window_limits(threshold_pos, threshold_neg):
     if not values:
         raise SearchError("no threshold measured")
     return min(values), max(values)
+
+
+def code_errors(inputs, codes, trip, mid=512):
+    """Codes more than one step from the ideal code of their input, in LSB from trip."""
+    if len(inputs) != len(codes) or not len(inputs):
+        raise ValueError("one code an input is needed")
+    ideal = [mid + math.floor(x - trip) for x in inputs]
+    return sum(1 for code, expected in zip(codes, ideal) if abs(code - expected) > 1)

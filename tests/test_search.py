@@ -3,7 +3,7 @@
 # ==============================================================================
 import pytest
 
-from measure.search import SearchError, bisect, window_limits
+from measure.search import SearchError, bisect, code_errors, window_limits
 
 
 @pytest.mark.parametrize("offset", [0.37, -0.61])
@@ -51,3 +51,25 @@ def test_window_limits_over_several_decisions():
 def test_window_limits_need_a_value():
     with pytest.raises(SearchError):
         window_limits([], [])
+
+
+def test_codes_one_step_from_ideal_pass():
+    trip = -0.4
+    inputs = [-0.45, -0.35, 0.2, -0.7, 0.7]
+    codes = [512, 511, 513, 510, 512]
+    assert code_errors(inputs, codes, trip) == 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wrong_bit_is_counted_in_either_order(order):
+    inputs = [0.1, -0.1, 0.3][::order]
+    codes = [512, 768, 511][::order]
+    assert code_errors(inputs, codes, 0.0) == 1
+    assert code_errors(inputs, [c - 2 for c in codes], 0.0) == 3
+
+
+def test_codes_without_inputs_fail():
+    with pytest.raises(ValueError):
+        code_errors([], [], 0.0)
+    with pytest.raises(ValueError):
+        code_errors([0.1], [512, 513], 0.0)

@@ -34,7 +34,7 @@ PERIOD_NS    = 12.5
 CLOCK_NS     = 4.0
 
 # Calibration cases: residue at the comparator and current ratio K
-CASES = [(4, 6 / 5), (2, 6 / 5)]
+CASES = [(4, 4 / 3), (2, 4 / 3)]
 
 ROOT      = Path(__file__).resolve().parent.parent
 TABLES    = ROOT / "tools" / "tables"
