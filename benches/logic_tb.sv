@@ -109,6 +109,7 @@ module logic_tb;
     // ---- cases -------------------------------------------------------------------------
     initial begin
         int seed = 7;
+        int pos, neg;
 
         // reset is asserted by an edge, as a power-on reset would be
         #1;
@@ -124,9 +125,10 @@ module logic_tb;
         run(40, 40, 0, 20.0);
         run(24, 26, 0, 100.0);
         run(12, 12, 1, 50.0);      // a trial with no result
+        // declared outside the loop, since an initialiser in it runs once
         repeat (20) begin
-            int pos = $unsigned($random(seed)) % 34 - 1;
-            int neg = $unsigned($random(seed)) % 34 - 1;
+            pos = $unsigned($random(seed)) % 34 - 1;
+            neg = $unsigned($random(seed)) % 34 - 1;
             run(pos, neg, 0, real'($unsigned($random(seed)) % 125));
         end
 

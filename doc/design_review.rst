@@ -59,7 +59,8 @@ covers it.
      - serious
      - The +r and -r searches alternate cycle by cycle with their own
        registers, and the code moves on the falling edge of clk.
-     - calibration bench (time_us); logic bench (benches/logic_tb.sv)
+     - calibration bench (time_us); logic bench (benches/logic_tb.sv) and a
+       planted fault that sets up the -r trial from the +r search
    * - R6
      - A search that restarts the transient repeats the calibration at every
        step.
@@ -87,11 +88,18 @@ covers it.
        search and the scaling can each land 0.5 step off, and single runs at
        three corners can pass by luck.
      - serious
-     - Open. The step in tau and the calibrated codes are measured at every
-       corner first; a second ramp-capacitor range chosen by one more
-       calibration trial is the candidate fix.
+     - Open (listed). Measured on the channel: a step near the calibrated
+       code is about 0.35 tau at tt and 0.8 tau at fast. The larger fault is
+       at slow, where the window at the highest code is still longer than
+       the decision on the 4 LSB residue, so the search ends at 31 and the
+       threshold is 1.36 LSB. The fixed part of the window (0.46 to 0.90 ns
+       over the corners, against a comparator t0 of about 0.5 ns) does not
+       scale with the current, so no single ratio holds the threshold
+       between 0.1 and 1 LSB at all corners; see design notes 1.13, 1.17,
+       1.19 and 1.21. A second ramp range and a window whose fixed part
+       tracks the comparator are the next candidates.
      - calibration bench at every corner and over 10 mismatch samples;
-       signoff/pending while a row misses
+       window_high stands in signoff/pending at slow
    * - C2
      - A drop of vdd or temperature after calibration shortens the window
        while the comparator slows, which can raise the threshold above 1 LSB.

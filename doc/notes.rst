@@ -160,3 +160,73 @@ When the detector ended a search conversion before the second clock rise,
 that rise started a new, whole conversion: the measurement saw two ends and
 the CPU time doubled for those probes. The controller now pauses 4 ns before
 the second rise and drops it for a conversion that has already ended.
+
+1.19 Calibration search at the top of its range
+-----------------------------------------------
+
+At slow the calibration bench ended with ramp code 21 and cal_error, which is
+what both searches give when they stop at code 31, so the trip current lay
+above the 20.5 uA top of the range. Mismatch sample 10 at tt showed the same
+shortage as a window too long (upper threshold between 0.06 and 0.12 LSB,
+calibration bench of that seed). The ramp unit current is now 0.75 uA (mirror
+3:20), so the range is 7.5 to 30.75 uA. tools/window_tables.py now puts the
+trip codes at 10, 11 and 6 (tt, slow, fast) for a 4 LSB residue; the
+channel needs more current than that estimate, which leaves no load on the
+flag and no DAC attenuation.
+
+1.20 Set-rule check expected the wrong code at fast
+---------------------------------------------------
+
+The conversion bench listed the codes that it allowed for each input by hand
+and took code 512 as the only right one 0.3 LSB above the trip point. At fast
+the 512 to 513 transition lies 0.2 LSB above the trip point (note 1.14), so
+the right code 513 was counted as a wrong bit. The bench now counts a code as
+wrong when it lies more than one step from the ideal code of its input,
+anchored at the measured trip point, which is the bound that the set rule
+keeps. The same run gave code 510 at 0.3 LSB below the trip point without
+meta, 1.2 LSB from the centre of that code, another sign of the mid-scale
+error of note 1.14.
+
+1.21 Window too short at slow after the wider range
+----------------------------------------------------
+
+With the 0.75 uA unit the clean-clone run of `.ci/run` still ended the slow
+calibration with code 21 and cal_error: the +4 LSB and -4 LSB searches both
+reached code 31, and the thresholds were 1.33 and 1.36 LSB (0.52 at tt, 0.14
+at fast). The detector_window bench gives the cause. Its window at code 31 is
+1.19 ns at slow, longer than the comparator needs for 4 LSB there, because
+the part of the window that does not scale with the current (ramp start,
+threshold stage, arbiter) is 0.90 ns at slow against 0.59 ns at tt and
+0.46 ns at fast, while the comparator's t0 stays near 0.5 ns. The scaling by
+K multiplies that fixed part too, so the threshold goes as r^K exp(-(K - 1) G)
+with G, the fixed part's lead in units of tau plus ln(V/LSB), about 4.7, 7.5
+and 11.4 at slow, tt and fast (fitted to the three thresholds above). Over
+that spread no single K brings a 4 LSB residue into 0.1 to 1 LSB at all
+three corners.
+
+A smaller K needs a smaller residue. A third attempt put the residue on
+capacitor 0 (1 LSB), the base current at 6 units and K at 9/8, which keeps
+the scaled code inside 0 to 31 for any search result. Calibration bench of
+that tree (`signoff sim`, schematic): codes 13, 18 and 8 at tt, slow and fast,
+no cal_error, thresholds 0.36/0.42, 0.52/0.58 and 0.33/0.36 LSB, all met. The
+mismatch samples at tt showed why the plan asks for a residue above three
+sigma of the comparator offset (trip points of about 1.2 LSB rms): with the
+trip point at +0.91 LSB (sample 1) the thresholds fell to 0.14 and 0.17 LSB,
+at +1.85 LSB (sample 4) they rose to 0.67 and 0.73 LSB, and at +0.77 LSB
+(sample 3) the lower threshold was below the 0.03 LSB resolution of the
+trip point, so the bench's search failed. A residue near the offset leaves
+one of the two trials with almost no input. That attempt was not kept; the
+design stays at 4 LSB and 4/3, and window_high stands in signoff/pending
+with 1.36 LSB at slow. Next: a window whose fixed part tracks the
+comparator's t0, a smaller comparator offset, or a residue set about the
+trip point.
+
+1.22 Random cases of the logic bench were all one case
+------------------------------------------------------
+
+The twenty random search results of the logic bench were declared with an
+initialiser inside the repeat loop, and Icarus runs such an initialiser once,
+so all twenty cases had the same pair of results. The variables are now
+declared outside the loop. The bench still ends with no failures, and a
+second planted fault (the -r trial set up from the +r search) gives 20
+failures, the planted clamp fault 3.

@@ -34,41 +34,43 @@ The table below gives the figures of the signed-off rows and of the block
 budgets at the three corners of the locked limits (tt: 1.8 V, 27 C; slow: ss,
 1.62 V, -40 C; fast: ff, 1.98 V, 125 C). Every figure comes from a schematic
 simulation with junction areas and estimated wire loads, and the kit cells of
-the sequencer as extracted by Magic. The run that made each figure is named
-in the last column. Rows that miss stand in signoff/pending with their
-figure, and `make test` prints that list.
-
-Sine, block and logic figures come from the clean-clone run of `.ci/run`
-on 2026-12-24 (sine post-processed by benches/sine_post.py from its raw
-files), and block figures from `signoff sim` of the same commit. The
-conversion and calibration runs of that clean clone were lost (memory ran out
-with other runs on the machine, and the calibration bench then had a
-measurement fault, since fixed). Their figures here are read from the
-conversions logged by `signoff sim` runs of commit a726332 at each corner
-(build/signoff/calcorners and convcorners), whose searches had not finished
-when this was written, so thresholds are the last bracket and "so far" means
-the conversions done. The ten mismatch samples of the calibration rows have
-not completed a run.
+the sequencer as extracted by Magic; nothing is from a layout. All figures
+are from one run of `.ci/run` on a clean clone of commit 7e3d748 on
+2026-12-24 (8 cores, HOME empty), whose circuits, logic and benches are those
+of this tree. Rows that miss stand in signoff/pending with their figure, and
+`make test` prints that list.
 
 | Row | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
-| channel_typical | sine error at tt | max 2 LSB | 0.556 |  |  | sine |
-| sine_error | sine error | max 2 LSB | 0.556 | 0.542 | 0.781 | sine |
-| power | total power, 8 MS/s | max 0.5 mW | 0.327 |  |  | sine |
-| conversion_time | longest conversion | max 90 ns | 42.7 | 66.9 | 33.4 | conversion (partial run, see below) |
-| window_low | smaller threshold, first decision | min 0.1 LSB | about 0.56 | under 0.03 (missed) | about 0.16 | calibration (partial run, see below) |
-| window_high | larger threshold, first decision | max 1.0 LSB | about 0.58 | about 0.08 | about 0.17 | calibration (partial run, see below) |
-| calibration_time | reset release to cal_done | max 2 us | 1.73 | 1.73 | 1.73 | sine (cal_done at 1.834 us, release at 102 ns) |
-| set_rule_bit | wrong bit set at the detector edge | max 0 | 0 so far | 0 so far | 0 so far | conversion (partial run, see below) |
+| channel_typical | sine error at tt | max 2 LSB | 0.553 |  |  | sine |
+| sine_error | sine error | max 2 LSB | 0.553 | 0.891 | 0.781 | sine |
+| power | total power, 8 MS/s | max 0.5 mW | 0.323 |  |  | sine |
+| conversion_time | longest conversion | max 90 ns | 42.6 | 9.7 (see below) | 33.3 | conversion |
+| window_low | smaller threshold, first decision | min 0.1 LSB | 0.516 | 1.328 | 0.141 | calibration |
+| window_high | larger threshold, first decision | max 1.0 LSB | 0.516 | **1.359 (missed)** | 0.141 | calibration |
+| window_low_mismatch | 10 mismatch samples at tt, least | min 0.1 LSB | 0.266 |  |  | calibration |
+| window_high_mismatch | 10 mismatch samples at tt, greatest | max 1.0 LSB | 0.578 |  |  | calibration |
+| calibration_time | reset release to cal_done | max 2 us | 1.732 | 1.732 | 1.732 | calibration |
+| set_rule_bit | wrong bit set at the detector edge | max 0 | 0 | 0 | 0 | conversion |
 | noise_stretch | comparator noise (.noise estimate) | max 0.35 LSB rms | 0.0475 | 0.0347 | 0.0621 | noise |
-| comparator_decision | comparator, 1 LSB decision | max 1.5 ns | 0.815 | 1.07 | 0.762 | comparator_decision |
+| comparator_decision | comparator, 1 LSB decision | max 1.5 ns | 0.815 | 1.069 | 0.762 | comparator_decision |
+| comparator_noise | comparator noise budget | max 0.25 LSB rms | 0.0475 | 0.0347 | 0.0621 | noise |
 | input_switch | 16-unit input switch | max 300 Ohm | 108 | 285 | 67.4 | switch_ron |
-| dac_settling | DAC settling to 0.5 LSB | max 2 ns | 0.855 | 1.44 | 0.765 | dac_settle |
+| dac_settling | DAC settling to 0.5 LSB | max 2 ns | 0.855 | 1.435 | 0.765 | dac_settle |
 | detector_exclusive | valid and meta both asserted | max 0 | 0 | 0 | 0 | detector_race |
 | detector_decides | neither valid nor meta | max 0 | 0 | 0 | 0 | detector_race |
 | logic_bench | logic bench failures | max 0 | 0 |  |  | logic |
 | logic_reset | unknown outputs after reset | max 0 | 0 |  |  | logic |
 
+The rows of the behavioural model (sndr, sndr_mismatch, agreement, the stretch
+SNDR) and of the OpenROAD flow are not built yet and stand in
+signoff/pending. window_high misses at slow: the search for the 4 LSB
+residue reaches code 31 there, calibration ends with cal_error, and the
+scaled window is too short (design notes 1.19 and 1.21). Because of that
+threshold, every input of the conversion bench at slow, including those 1.1
+to 1.2 LSB above the trip point, ends at the first decision with code 512, so
+the 9.7 ns at slow is not the time of a full conversion; the longest full
+conversion at slow, with the detector off, took 66.9 ns in the same run.
 
 ## 3 Commands
 
@@ -89,33 +91,40 @@ files.
 
 ## 4 Measurements for the next step
 
-The figures below are from the schematic runs named with them.
+Unless a row names another, the figures below are from the clean-clone run of
+`.ci/run` named in section 2 (schematic, commit 7e3d748). CPU times are
+ngspice's "Total analysis time" as each run logged it.
 
 | Measurement | tt | slow | fast | Run |
 |---|---|---|---|---|
-| wall time of the sine bench (4.15 us simulated) | 74 min | 76 min | 71 min | `.ci/run`, ngspice "Total elapsed time", with more runs than cores |
-| CPU minutes a simulated microsecond, sine bench | about 13 | about 13 | about 13 | same runs, CPU time read with ps (53 min at 4.15 us, tt) |
-| CPU minutes for one conversion of ten decisions | 1.7 | not measured | not measured | first conversion bench run, tt |
-| comparator tau | 48.2 ps | 84.1 ps | 41.7 ps | comparator_decision |
-| comparator t0 (t = t0 + tau ln(1 V / x)) | 0.518 ns | 0.547 ns | 0.505 ns | comparator_decision |
-| detector window at code 16 | 1.04 ns | 1.60 ns | 0.77 ns | detector_window |
-| window at code 16 in units of tau | 21.5 | 19.0 | 18.4 | from the two rows above |
-| window step a code at code 16 (estimate) | 0.37 tau | 0.21 tau | 0.85 tau | tools/window_tables.py |
-| calibration done after reset release | 1.73 us | 1.73 us | 1.73 us | sine bench (cal_done at 1.834 us, rst_n released at 102 ns) |
-| cal_error after calibration | 0 | 1 | 0 | sine bench |
-| first-decision thresholds, lower and upper side | 0.56, 0.58 LSB | under 0.03, 0.08 LSB | 0.16, 0.17 LSB | calibration, partial runs |
-| calibrated ramp code | not yet printed | not yet printed | not yet printed | calibration bench prints ramp_code |
-| CPU time of the whole CI run | not complete | | | see the closing paragraph |
+| CPU minutes a simulated microsecond, channel (sine bench, 4.15 us) | 13.3 | 11.9 | 11.9 | sine |
+| CPU minutes a simulated microsecond, searches cut short (calibration bench, 5.115 us) | 7.3 | 5.9 | 7.7 | calibration |
+| comparator tau (t = t0 + tau ln(1 V / x)) | 48.2 ps | 84.1 ps | 41.7 ps | comparator_decision |
+| comparator t0 | 0.518 ns | 0.547 ns | 0.505 ns | comparator_decision |
+| detector window at codes 0, 16 and 31 | 1.397, 0.889, 0.786 ns | 2.087, 1.324, 1.190 ns | 1.064, 0.694, 0.611 ns | detector_window, `signoff sim` of this tree (ramp DAC and detector alone) |
+| the same in units of tau | 29.0, 18.5, 16.3 | 24.8, 15.7, 14.2 | 25.5, 16.7, 14.7 | from the two rows above |
+| fixed part of the window (fit a + b / (10 + code)) | 0.59 ns | 0.90 ns | 0.46 ns | from the detector_window figures |
+| calibrated ramp code (cal_error) | 9 (0) | 21 (1) | 3 (0) | calibration |
+| calibrated ramp code, 10 mismatch samples | 5 to 11 (all 0) |  |  | calibration |
+| comparator trip point, 10 mismatch samples | -1.43 to +1.90 LSB (about 1.2 LSB rms) |  |  | calibration (trip_lsb) |
+| first-decision thresholds, lower and upper side | 0.516, 0.516 LSB | 1.328, 1.359 LSB | 0.141, 0.141 LSB | calibration |
+| calibration done after reset release | 1.732 us | 1.732 us | 1.732 us | calibration |
+| CPU time, sine bench | 55 min | 49 min | 49 min | sine |
+| CPU time, conversion bench | 43 min | 39 min | 48 min | conversion |
+| CPU time, calibration bench | 37 min | 30 min | 40 min | calibration; the ten samples took 29 to 39 min each |
+| CPU time, block benches and logic | not logged | | | their logs were all written between 11:42 and 11:50 |
+| whole `.ci/run` | 110 min wall on 8 cores; 729 CPU min in ngspice | | | `.ci/run`, 10:16 to 12:06 |
 
 The channel costs far more than the 2 CPU minutes a simulated microsecond
-that the plan assumed, because every decision moves the comparator, detector,
-sequencer and DAC at once, so ngspice keeps steps of about 25 ps through a
-whole conversion (1600 time points a conversion at tt). The searches therefore
-cut their conversions short with a second clock edge, and the LSB-decision
-thresholds are a sweep outside CI (`make last-decision`), which has not
-completed a run yet. A whole `make test`, with ten mismatch samples of the
-calibration bench, is estimated at 100 minutes on 8 cores.
-
+that the plan assumed (X below 2, so that the configuration ends in 30 minutes
+on 8 cores), because every decision moves the comparator, detector, sequencer
+and DAC at once, so ngspice keeps steps of about 25 ps through a whole
+conversion (about 1400 time points a conversion period at tt, sine bench) and the 32
+flip-flops of the sequencer dominate the load time. With X near 13 the run
+takes about 110 minutes on 8 cores, and a machine with fewer cores takes
+proportionally longer. The searches cut their conversions short with a second
+clock edge, and the LSB-decision thresholds are a sweep outside CI
+(`make last-decision`), which has not completed a run yet.
 
 ## 5 Repository
 
