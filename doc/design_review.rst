@@ -123,8 +123,12 @@ covers it.
      - The LSB decision's thresholds are measured too, against the same
        limits. Each takes whole conversions, so this is a sweep outside CI
        whose results are recorded in the README.
-     - make last-decision (benches/last_decision.py); not yet run to the
-       end, so the case stays open
+     - make last-decision (benches/last_decision.py), run at tt only: the
+       LSB decision's thresholds lie between 0.0875 and 0.175 LSB on each
+       side, against 0.52 LSB on the first decision, so the later decisions
+       differ from the first, towards the lower limit rather than the upper
+       one; the bracket cannot settle the 0.1 LSB limit
+       and slow and fast are not run, so the case stays open
 
 2 Minor findings
 ================

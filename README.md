@@ -36,8 +36,10 @@ budgets at the three corners of the locked limits (tt: 1.8 V, 27 C; slow: ss,
 simulation with junction areas and estimated wire loads, and the kit cells of
 the sequencer as extracted by Magic; nothing is from a layout. All figures
 are from one run of `.ci/run` on a clean clone of commit 7e3d748 on
-2026-12-24 (8 cores, HOME empty), whose circuits, logic and benches are those
-of this tree. Rows that miss stand in signoff/pending with their figure, and
+2026-12-24 (8 cores, HOME empty), whose circuits and benches are those of
+this tree. A second clean-clone run, of commit 2aec1a2 (second planted logic
+fault, logic bench fix, these documents), gave the same figures in every row
+and ended SIGNOFF OPEN. Rows that miss stand in signoff/pending with their figure, and
 `make test` prints that list.
 
 | Row | Figure | Limit | tt | slow | fast | Bench |
@@ -112,8 +114,10 @@ ngspice's "Total analysis time" as each run logged it.
 | CPU time, sine bench | 55 min | 49 min | 49 min | sine |
 | CPU time, conversion bench | 43 min | 39 min | 48 min | conversion |
 | CPU time, calibration bench | 37 min | 30 min | 40 min | calibration; the ten samples took 29 to 39 min each |
-| CPU time, block benches and logic | not logged | | | their logs were all written between 11:42 and 11:50 |
-| whole `.ci/run` | 110 min wall on 8 cores; 729 CPU min in ngspice | | | `.ci/run`, 10:16 to 12:06 |
+| CPU time of the block benches, three corners together | comparator_decision 1.4 min, noise 0.2 min, detector_race 11.5 min, dac_settle 10.2 min, switch_ron 0.1 min | | | `signoff sim` of commit 2aec1a2 under /usr/bin/time (user and system time) |
+| CPU time, logic bench | 0.1 s | | | benches/logic.sh under /usr/bin/time |
+| whole `.ci/run` | 110 min wall on 8 cores; 729 CPU min in ngspice | | | `.ci/run` of 7e3d748, 10:16 to 12:06 |
+| whole `.ci/run`, with a sweep and block runs beside it | 124 min wall on 8 cores; 839 CPU min in ngspice | | | `.ci/run` of 2aec1a2, 16:48 to 18:53 |
 
 The channel costs far more than the 2 CPU minutes a simulated microsecond
 that the plan assumed (X below 2, so that the configuration ends in 30 minutes
@@ -124,7 +128,15 @@ flip-flops of the sequencer dominate the load time. With X near 13 the run
 takes about 110 minutes on 8 cores, and a machine with fewer cores takes
 proportionally longer. The searches cut their conversions short with a second
 clock edge, and the LSB-decision thresholds are a sweep outside CI
-(`make last-decision`), which has not completed a run yet.
+(`make last-decision`).
+
+`make last-decision` was run at tt alone (`signoff sim` of commit 2aec1a2,
+schematic, 74 CPU minutes for 5.24 us while the clean-clone run shared the
+machine). The 512 to 513 transition lay 1.26 LSB above zero input, and the
+detector fired on the LSB decision from 0.0875 to 0.175 LSB on each side of
+it (three-step brackets), against 0.52 LSB on the first decision at tt. Its
+bracket is too wide to settle the 0.1 LSB limit, and slow and fast have not
+been run, so that case stays open.
 
 ## 5 Repository
 
