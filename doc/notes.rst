@@ -191,10 +191,11 @@ error of note 1.14.
 ----------------------------------------------------
 
 With the 0.75 uA unit the clean-clone run of `.ci/run` still ended the slow
-calibration with code 21 and cal_error: the +4 LSB and -4 LSB searches both
-reached code 31, and the thresholds were 1.33 and 1.36 LSB (0.52 at tt, 0.14
+calibration with code 21 and cal_error, which the scaling gives only when
+one search ends at 31 and the other at 30 or 31, and the thresholds were 1.33 and 1.36 LSB (0.52 at tt, 0.14
 at fast). The detector_window bench gives the cause. Its window at code 31 is
-1.19 ns at slow, longer than the comparator needs for 4 LSB there, because
+1.19 ns at slow, longer than the 0.93 ns that the comparator needs for 4 LSB
+there (comparator_decision), because
 the part of the window that does not scale with the current (ramp start,
 threshold stage, arbiter) is 0.90 ns at slow against 0.59 ns at tt and
 0.46 ns at fast, while the comparator's t0 stays near 0.5 ns. The scaling by
@@ -207,14 +208,16 @@ three corners.
 A smaller K needs a smaller residue. A third attempt put the residue on
 capacitor 0 (1 LSB), the base current at 6 units and K at 9/8, which keeps
 the scaled code inside 0 to 31 for any search result. Calibration bench of
-that tree (`signoff sim`, schematic): codes 13, 18 and 8 at tt, slow and fast,
+that uncommitted tree (`signoff sim`, schematic, three corners and samples 1
+to 4 at tt): codes 13, 18 and 8 at tt, slow and fast,
 no cal_error, thresholds 0.36/0.42, 0.52/0.58 and 0.33/0.36 LSB, all met. The
 mismatch samples at tt showed why the plan asks for a residue above three
 sigma of the comparator offset (trip points of about 1.2 LSB rms): with the
 trip point at +0.91 LSB (sample 1) the thresholds fell to 0.14 and 0.17 LSB,
 at +1.85 LSB (sample 4) they rose to 0.67 and 0.73 LSB, and at +0.77 LSB
-(sample 3) the lower threshold was below the 0.03 LSB resolution of the
-trip point, so the bench's search failed. A residue near the offset leaves
+(sample 3) the lower threshold was smaller than the 0.023 LSB by which the
+reported trip point can miss the true one (a 0.05 LSB bracket): the trip
+point itself did not fire the second time, so the bench's search failed. A residue near the offset leaves
 one of the two trials with almost no input. That attempt was not kept; the
 design stays at 4 LSB and 4/3, and window_high stands in signoff/pending
 with 1.36 LSB at slow. Next: a window whose fixed part tracks the
@@ -225,7 +228,8 @@ trip point.
 ------------------------------------------------------
 
 The twenty random search results of the logic bench were declared with an
-initialiser inside the repeat loop, and Icarus runs such an initialiser once,
+initialiser inside the repeat loop; the variables are static, so the
+initialiser runs once,
 so all twenty cases had the same pair of results. The variables are now
 declared outside the loop. The bench still ends with no failures, and a
 second planted fault (the -r trial set up from the +r search) gives 20

@@ -36,8 +36,8 @@ budgets at the three corners of the locked limits (tt: 1.8 V, 27 C; slow: ss,
 simulation with junction areas and estimated wire loads, and the kit cells of
 the sequencer as extracted by Magic; nothing is from a layout. All figures
 are from one run of `.ci/run` on a clean clone of commit 7e3d748 on
-2026-12-24 (8 cores, HOME empty), whose circuits and benches are those of
-this tree. A second clean-clone run, of commit 2aec1a2 (second planted logic
+2026-12-24 (8 cores, HOME empty), whose circuits, logic and channel and block benches are
+those of this tree (the logic bench changed since, note 1.22). A second clean-clone run, of commit 2aec1a2 (second planted logic
 fault, logic bench fix, these documents), gave the same figures in every row
 and ended SIGNOFF OPEN. Rows that miss stand in signoff/pending with their figure, and
 `make test` prints that list.
@@ -105,7 +105,7 @@ ngspice's "Total analysis time" as each run logged it.
 | comparator t0 | 0.518 ns | 0.547 ns | 0.505 ns | comparator_decision |
 | detector window at codes 0, 16 and 31 | 1.397, 0.889, 0.786 ns | 2.087, 1.324, 1.190 ns | 1.064, 0.694, 0.611 ns | detector_window, `signoff sim` of this tree (ramp DAC and detector alone) |
 | the same in units of tau | 29.0, 18.5, 16.3 | 24.8, 15.7, 14.2 | 25.5, 16.7, 14.7 | from the two rows above |
-| fixed part of the window (fit a + b / (10 + code)) | 0.59 ns | 0.90 ns | 0.46 ns | from the detector_window figures |
+| fixed part of the window (a + b / (10 + code) through codes 0 and 31) | 0.59 ns | 0.90 ns | 0.46 ns | from the detector_window figures |
 | calibrated ramp code (cal_error) | 9 (0) | 21 (1) | 3 (0) | calibration |
 | calibrated ramp code, 10 mismatch samples | 5 to 11 (all 0) |  |  | calibration |
 | comparator trip point, 10 mismatch samples | -1.43 to +1.90 LSB (about 1.2 LSB rms) |  |  | calibration (trip_lsb) |
@@ -123,8 +123,10 @@ The channel costs far more than the 2 CPU minutes a simulated microsecond
 that the plan assumed (X below 2, so that the configuration ends in 30 minutes
 on 8 cores), because every decision moves the comparator, detector, sequencer
 and DAC at once, so ngspice keeps steps of about 25 ps through a whole
-conversion (about 1400 time points a conversion period at tt, sine bench) and the 32
-flip-flops of the sequencer dominate the load time. With X near 13 the run
+conversion (about 1400 time points a conversion period at tt, sine bench).
+Device evaluation takes 2566 of the 3306 s of that run ("Matrix load time"),
+and the 33 flip-flops of the sequencer hold 928 of its 1160 transistors
+(counted in the kit cell netlists of that run). With X near 13 the run
 takes about 110 minutes on 8 cores, and a machine with fewer cores takes
 proportionally longer. The searches cut their conversions short with a second
 clock edge, and the LSB-decision thresholds are a sweep outside CI
