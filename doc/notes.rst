@@ -164,9 +164,9 @@ the second rise and drops it for a conversion that has already ended.
 1.19 Calibration search at the top of its range
 -----------------------------------------------
 
-At slow the calibration bench ended with ramp code 21 and cal_error, which is
-what both searches give when they stop at code 31, so the trip current lay
-above the 20.5 uA top of the range. Mismatch sample 10 at tt showed the same
+At slow the calibration bench ended with ramp code 21 and cal_error, which
+the scaling gives only when one search ends at code 31 and the other at 30 or
+31, so the trip current lay at or above the 20.5 uA top of the range. Mismatch sample 10 at tt showed the same
 shortage as a window too long (upper threshold between 0.06 and 0.12 LSB,
 calibration bench of that seed). The ramp unit current is now 0.75 uA (mirror
 3:20), so the range is 7.5 to 30.75 uA. tools/window_tables.py now puts the
