@@ -43,7 +43,7 @@ cdacp   inp    0      1.6p
 cdacn   inn    0      1.6p
 
 * ---- comparator and its loads -----------------------------------------------------
-xdut    inp inn clk outp outn flag vddc 0 comparator
+xdut    inp inn clk outp outn flag intp intn vddc 0 comparator
 xloadp1 outp 0 0 vdd vdd nc1 sky130_fd_sc_hd__inv_2
 xloadp2 outp 0 0 vdd vdd nc2 sky130_fd_sc_hd__inv_2
 xloadn1 outn 0 0 vdd vdd nc3 sky130_fd_sc_hd__inv_2

@@ -93,7 +93,7 @@ xtop     topp topn vcm trk vdd 0 top_switch
 xdecap   vrefp vcm 0 ref_decap
 
 * The comparator is held in reset, the state it is in while the DAC settles.
-xcmp     topp topn 0 outp outn flag vdd 0 comparator
+xcmp     topp topn 0 outp outn flag intp intn vdd 0 comparator
 
 .control
 set num_threads=1

@@ -20,9 +20,9 @@ vcom    cm     0      {vcm}
 vin     diff   0      dc 0 ac 1
 einp    inp    cm     diff 0  0.5
 einn    inn    cm     diff 0 -0.5
-xdut    inp inn vdd outp outn flag vdd 0 comparator
-vholdp  xdut.xp 0     {xhold}
-vholdn  xdut.xn 0     {xhold}
+xdut    inp inn vdd outp outn flag intp intn vdd 0 comparator
+vholdp  intp   0      {xhold}
+vholdn  intn   0      {xhold}
 hsensep sensep 0      vholdp 1k
 hsensen out    sensep vholdn -1k
 
@@ -30,7 +30,7 @@ hsensen out    sensep vholdn -1k
 * Input capacitance in reset, which sets the DAC attenuation.
 einrp   rinp   cm     diff 0  0.5
 einrn   rinn   cm     diff 0 -0.5
-xreset  rinp rinn 0 routp routn rflag vdd 0 comparator
+xreset  rinp rinn 0 routp routn rflag rintp rintn vdd 0 comparator
 
 * ---- timing copy -------------------------------------------------------------------
 vclk    clksrc 0      pulse(0 {vdd} 1n 0.2n 0.2n 3n 8n)
@@ -40,7 +40,7 @@ rtinp   cm     tinp   100
 rtinn   cm     tinn   100
 ctinp   tinp   0      1.6p
 ctinn   tinn   0      1.6p
-xtime   tinp tinn clk toutp toutn tflag vdd 0 comparator
+xtime   tinp tinn clk toutp toutn tflag tintp tintn vdd 0 comparator
 cflag   tflag  0      10f
 
 .control

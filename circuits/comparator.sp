@@ -1,7 +1,7 @@
 * ==============================================================================
 * comparator.sp    StrongARM comparator, SR latch and ready flag
 * ==============================================================================
-.subckt comparator inp inn clk outp outn flag vdd vss
+.subckt comparator inp inn clk outp outn flag xp xn vdd vss
 
 * ---- clock inverter ------------------------------------------------------------
 xclkn   clkb   clk    vss    vss    sky130_fd_pr__nfet_01v8     w=3   l=0.15      ad=0.87  as=0.87  pd=6.58   ps=6.58     $ tail gate and four reset gates, about 20 fF

@@ -39,7 +39,7 @@ xtop     topp topn vcm trk vdd vss                       top_switch
 xdecap   vrefp vcm vss                                   ref_decap
 
 * ---- comparator and detector -----------------------------------------------------
-xcmp     topp topn clkc outp outn flag vdd vss           comparator
+xcmp     topp topn clkc outp outn flag intp intn vdd vss comparator
 xdet     ramp clkc flag clr meta_off ramp_en valid det_meta vdd vss  detector
 xramp    ibias code0 code1 code2 code3 code4 ramp_en ramp vdd vss    ramp_dac
 * outp only sees a dummy gate, so both latch outputs carry the same load

@@ -68,8 +68,10 @@ class Channel:
 
     def start(self):
         """Set up the simulator and run through reset and calibration."""
+        # xtrtol keeps trtol at its analog default of 7, which ngspice would
+        # otherwise drop to 1 for the d_cosim instance (fourfold time points).
         for line in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue",
-                     "option klu", "save time " + " ".join(PROBES)):
+                     "set xtrtol=7", "option klu", "save time " + " ".join(PROBES)):
             self.session.command(line)
         # calibration must be over by the 16th clock edge (2 us)
         self.edge = 16
