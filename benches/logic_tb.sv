@@ -6,9 +6,6 @@
 module logic_tb;
 
     localparam real PERIOD     = 125.0;
-    localparam int  BASE       = 10;
-    localparam int  RATIO_NUM  = 4;
-    localparam int  RATIO_DEN  = 3;
     localparam real DEADLINE   = 2000.0;   // ns from the release of rst_n
 
     logic       clk = 1'b0;
@@ -45,14 +42,12 @@ module logic_tb;
 
     task automatic expected(input int pos, neg, input bit no_result,
                             output int final_code, output bit error);
-        int search_pos, search_neg, total, scaled;
+        int search_pos, search_neg;
         search_pos = clip(pos);
         search_neg = clip(neg);
-        // twice the mean trip current, scaled by RATIO_DEN / RATIO_NUM and rounded
-        total  = 2 * BASE + 1 + search_pos + search_neg;
-        scaled = (total * RATIO_DEN + RATIO_NUM) / (2 * RATIO_NUM) - BASE;
-        final_code = clip(scaled);
-        error = no_result || scaled != final_code
+        // mean of the two trip codes, search + 1/2 each, a tie rounded down
+        final_code = (search_pos + search_neg + 1) / 2;
+        error = no_result
              || search_pos == 0 || search_pos == 31 || search_neg == 0 || search_neg == 31;
     endtask
 
@@ -119,11 +114,13 @@ module logic_tb;
         run(1, 1, 0, 10.0);        // search results of 1
         run(1, 2, 0, 90.0);
         run(0, 5, 0, 45.0);        // search ends at 0
-        run(0, 0, 0, 15.0);        // both at 0, scaled code below zero
+        run(0, 0, 0, 15.0);        // both at 0
         run(6, -1, 0, 5.0);        // never trips on one side below code 0
         run(31, 28, 0, 70.0);      // never trips at 31
         run(40, 40, 0, 20.0);
         run(24, 26, 0, 100.0);
+        run(31, 31, 0, 35.0);      // largest sum
+        run(16, 15, 0, 80.0);      // sum of 32, a tie
         run(12, 12, 1, 50.0);      // a trial with no result
         // declared outside the loop, since an initialiser in it runs once
         repeat (20) begin

@@ -1,11 +1,7 @@
 // =============================================================================
-// calibration.sv    Start-up search and scaling of the ramp code
+// calibration.sv    Start-up search of the ramp code
 // =============================================================================
-module calibration #(
-    parameter int BASE        = 10,   // I0 in units of Iu
-    parameter int RATIO_NUM   = 4,    // window ratio K = RATIO_NUM / RATIO_DEN
-    parameter int RATIO_DEN   = 3
-) (
+module calibration (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       done,
@@ -30,7 +26,7 @@ module calibration #(
 
     // ---- trial sequence -----------------------------------------------------
     // trial 0, 2, .. 8 test the +r search, 1, 3, .. 9 the -r search
-    typedef enum logic [1:0] {IDLE, SEARCH, SCALE, FINISHED} state_t;
+    typedef enum logic [1:0] {IDLE, SEARCH, MEAN, FINISHED} state_t;
 
     state_t     state;
     logic [3:0] trial;
@@ -42,21 +38,14 @@ module calibration #(
     wire [4:0]  trial_bit  = 5'b1 << bit_index;
     wire        tripped    = meta | !done;
 
-    // ---- scaling ------------------------------------------------------------
-    // Twice the mean trip current is 2 BASE + pos + neg + 1, in Iu, because
-    // each search ends on the last code that did not trip.
-    localparam int SUM_WIDTH = 12;
+    // ---- mean trip code --------------------------------------------------------
+    // Each search ends on the last code that did not trip, so the trip codes
+    // are search + 1/2 and their mean is (pos + neg + 1) / 2. A tie rounds
+    // down, to the longer window. The window ratio is made in the ramp DAC,
+    // which divides every current once cal_done is high.
+    logic [5:0] trip_sum;
 
-    logic signed [SUM_WIDTH-1:0] twice_trip, scaled_total, scaled_code;
-
-    always_comb begin
-        twice_trip   = SUM_WIDTH'(2 * BASE + 1) + SUM_WIDTH'(search_pos) + SUM_WIDTH'(search_neg);
-        scaled_total = SUM_WIDTH'((twice_trip * RATIO_DEN + RATIO_NUM) / (2 * RATIO_NUM));
-        scaled_code  = scaled_total - SUM_WIDTH'(BASE);
-    end
-
-    wire clamped_low  = scaled_code < 0;
-    wire clamped_high = scaled_code > 31;
+    assign trip_sum = 6'(search_pos) + 6'(search_neg) + 6'd1;
 
     // ---- registers ----------------------------------------------------------
     always_ff @(negedge clk or negedge rst_n) begin
@@ -86,7 +75,7 @@ module calibration #(
                     if (!done) no_result <= 1'b1;
 
                     if (trial == 4'd9) begin
-                        state   <= SCALE;
+                        state   <= MEAN;
                         res_pos <= 1'b0;
                         res_neg <= 1'b0;
                     end else begin
@@ -99,11 +88,11 @@ module calibration #(
                     end
                 end
 
-                SCALE: begin
+                MEAN: begin
                     state     <= FINISHED;
                     cal_done  <= 1'b1;
-                    code      <= clamped_low ? 5'd0 : clamped_high ? 5'd31 : scaled_code[4:0];
-                    cal_error <= no_result || clamped_low || clamped_high
+                    code      <= trip_sum[5:1];
+                    cal_error <= no_result
                               || search_pos == 5'd0 || search_pos == 5'd31
                               || search_neg == 5'd0 || search_neg == 5'd31;
                 end
