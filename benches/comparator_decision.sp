@@ -1,10 +1,19 @@
 comparator_decision: decision time, regeneration and reset of the comparator
 * ==============================================================================
-* comparator_decision.sp    comparator decision time against input size
+* comparator_decision.sp    comparator decision time, input size and reset
 * ==============================================================================
 
-.param lsb  = 2.1m
-.param full = 1.08
+.param lsb    = 2.1m
+.param full   = 1.08
+.param long   = 100n
+.param short  = 1n
+.param firstp = {137n + long}
+.param firstn = {firstp + 12n + short + long}
+.param stop   = {firstn + 7n + short}
+.csparam firstp = {firstp}
+.csparam firstn = {firstn}
+.csparam short  = {short}
+.csparam stop   = {stop}
 
 * ---- supplies --------------------------------------------------------------------
 vsup    vdd    0      {vdd}
@@ -12,14 +21,32 @@ vcmp    vddc   0      {vdd}
 vcom    cm     0      {vcm}
 
 * ---- clock -------------------------------------------------------------------------
-vclk    clksrc 0      pulse(0 {vdd} 2n 0.2n 0.2n 2.8n 6n)
+* 23 cycles of 6 ns for the sweep, then two pairs of decisions, each a long
+* reset (as before the first decision of a conversion or a calibration trial)
+* followed by a short one (as between later decisions). An untimed decision
+* after the first pair gives the second pair the same previous outcome as its
+* own input, as the sweep's last cycle does for the first pair.
+vclk    clksrc clkrst pulse(0 {vdd} 2n 0.2n 0.2n 2.8n 6n 23)
+vpairs  clkrst 0      pwl(
++ 0                       0
++ {firstp}                0        {firstp + 0.2n}           {vdd}
++ {firstp + 3n}           {vdd}    {firstp + 3.2n}           0
++ {firstp + 3n + short}   0        {firstp + 3.2n + short}   {vdd}
++ {firstp + 6n + short}   {vdd}    {firstp + 6.2n + short}   0
++ {firstp + 9n + short}   0        {firstp + 9.2n + short}   {vdd}
++ {firstp + 12n + short}  {vdd}    {firstp + 12.2n + short}  0
++ {firstn}                0        {firstn + 0.2n}           {vdd}
++ {firstn + 3n}           {vdd}    {firstn + 3.2n}           0
++ {firstn + 3n + short}   0        {firstn + 3.2n + short}   {vdd}
++ {firstn + 6n + short}   {vdd}    {firstn + 6.2n + short}   0 )
 rclk    clksrc clkin  50
 xclkbuf clkin  0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 
 * ---- inputs ------------------------------------------------------------------------
 * One differential step a cycle, 1 ns after clk falls. Cycle 0 has no input, and
 * the offset search below uses it. Then come 0.1 to 64 LSB of each sign and full
-* scale both ways (inp 0.06 V and inn 1.14 V, then the reverse). Each input
+* scale both ways (inp 0.06 V and inn 1.14 V, then the reverse). The pairs of
+* decisions after long and short resets see 1 LSB, +1 LSB first. Each input
 * sees 1.6 pF, the DAC side it faces in the channel, through 100 Ohm.
 vdiff   diff   0      pwl(
 + 0n 0               6n 0               6.1n {0.1*lsb}     12n {0.1*lsb}
@@ -33,7 +60,8 @@ vdiff   diff   0      pwl(
 + 96.1n {-16*lsb}    102n {-16*lsb}     102.1n {32*lsb}    108n {32*lsb}
 + 108.1n {-32*lsb}   114n {-32*lsb}     114.1n {64*lsb}    120n {64*lsb}
 + 120.1n {-64*lsb}   126n {-64*lsb}     126.1n {-full}     132n {-full}
-+ 132.1n {full}      138n {full} )
++ 132.1n {full}      138n {full}        138.1n {lsb}
++ {firstp + 6.5n + short} {lsb}         {firstp + 6.6n + short} {-lsb} )
 vtrim   difft  diff   dc 0
 einp    srcp   cm     difft 0  0.5
 einn    srcn   cm     difft 0 -0.5
@@ -53,8 +81,8 @@ xloadf  flag 0 0 vdd vdd nc5 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save clk flag outp i(vcmp) v(diff)
-tran 5p 138n
+save clk flag outp i(vcmp) v(diff) xdut.tail
+tran 5p $&stop
 
 * ---- per-cycle measures ---------------------------------------------------------------
 meas tran vsupply find v(clk) at=4n
@@ -109,14 +137,82 @@ let reset_ns   = 1e9 * vecmax(resets)
 meas tran charge integ i(vcmp) from=6n to=138n
 let energy_pj  = -1e12 * charge * vsupply / cycles
 
+* ---- long and short resets ------------------------------------------------------------------
+* Decisions 0 and 1 follow a long and a short reset at +1 LSB, 2 and 3 the same
+* at -1 LSB. The shift is taken within each sign, so that a change of offset
+* between the two resets counts, and the larger one is kept with its sign.
+let pair_edges = vector(4)
+let pair_edges[0] = firstp
+let pair_edges[1] = firstp + 3n + short
+let pair_edges[2] = firstn
+let pair_edges[3] = firstn + 3n + short
+let pair_times = vector(4)
+let pair_tails = vector(4)
+let k = 0
+while k < 4
+  let start  = pair_edges[k] - 0.5n
+  let sample = pair_edges[k] + 2.8n
+  let level  = -1
+  let tdec   = -1
+  meas tran level  find v(outp) at=$&sample
+  meas tran edge   when v(clk)=$&half rise=1 td=$&start
+  meas tran tail   find v(xdut.tail) at=$&edge
+  meas tran tdec trig v(clk) val=$&half rise=1 td=$&start targ v(flag) val=$&half rise=1 td=$&start
+  let decided  = (tdec gt 0) * (tdec lt 2.5n)
+  let positive = k lt 2
+  let correct  = decided * ((level gt half) eq positive)
+  let sign_errors = sign_errors + 1 - correct
+  let pair_times[k] = tdec
+  let pair_tails[k] = tail
+  let k = k + 1
+end
+let shift_p   = pair_times[0] - pair_times[1]
+let shift_n   = pair_times[2] - pair_times[3]
+let shift     = shift_p
+if abs(shift_n) gt abs(shift_p)
+  let shift = shift_n
+end
+let first_shift_ps  = 1e12 * shift
+let first_shift_tau = shift / tau
+let tail_long_v     = (pair_tails[0] + pair_tails[2]) / 2
+let tail_short_v    = (pair_tails[1] + pair_tails[3]) / 2
+let t_first_ns      = 1e9 * vecmax(pair_times[0,2])
+
+* Current drawn in the middle of the second long reset, leakage alone.
+let quiet_from = firstn - 60n
+let quiet_to   = firstn - 10n
+meas tran quiet integ i(vcmp) from=$&quiet_from to=$&quiet_to
+let reset_current_na = -1e9 * quiet / 50n
+
 print t_1lsb_ns t_4lsb_ns t_fs_ns skew_ps tau_ps t0_ns reset_ns energy_pj sign_errors
+print t_first_ns first_shift_ps first_shift_tau tail_long_v tail_short_v reset_current_na
 
 * ---- offset search ---------------------------------------------------------------------------
 * Bisection on the first decision, whose own input is zero, through vtrim.
-* Each tran opens a new plot, so the bracket is kept in shell variables.
+* Each tran opens a new plot, so the bracket is kept in shell variables. Both
+* ends are simulated first, and offset_mv is printed only if they differ.
 set half_value = "$&half"
 set low  = -20m
 set high = 20m
+set low_held  = 0
+set high_held = 0
+
+alter vtrim dc = $low
+tran 5p 5n
+meas tran level find v(outp) at=4.8n
+if level lt $half_value
+  set low_held = 1
+end
+destroy all
+
+alter vtrim dc = $high
+tran 5p 5n
+meas tran level find v(outp) at=4.8n
+if level gt $half_value
+  set high_held = 1
+end
+destroy all
+
 repeat 12
   let middle = ($low + $high) / 2
   set trial = "$&middle"
@@ -130,7 +226,11 @@ repeat 12
   end
   destroy all
 end
-let offset_mv = 1e3 * ($low + $high) / 2
-print offset_mv
+let offset_ends = $low_held + $high_held
+print offset_ends
+if offset_ends eq 2
+  let offset_mv = 1e3 * ($low + $high) / 2
+  print offset_mv
+end
 .endc
 .end

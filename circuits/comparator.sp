@@ -4,17 +4,18 @@
 .subckt comparator inp inn clk outp outn flag xp xn vdd vss
 
 * ---- clock inverter ------------------------------------------------------------
-xclkn   clkb   clk    vss    vss    sky130_fd_pr__nfet_01v8     w=3   l=0.15      ad=0.87  as=0.87  pd=6.58   ps=6.58     $ tail gate and four reset gates, about 20 fF
+xclkn   clkb   clk    vss    vss    sky130_fd_pr__nfet_01v8     w=3   l=0.15      ad=0.87  as=0.87  pd=6.58   ps=6.58     $ tail, clamp and four reset gates, about 22 fF
 xclkp   clkb   clk    vdd    vdd    sky130_fd_pr__pfet_01v8     w=6   l=0.15      ad=1.74  as=1.74  pd=12.58  ps=12.58
 
 * ---- tail and input pair -----------------------------------------------------------
-* The pair sits in its own n-well tied to the tail, so it has no body effect.
-* Note that the tail node floats in reset and sinks toward vcm + |Vth| through
-* the pair, most at the fast corner, and the tail must recharge the pair's
-* gate-source capacitance at every decision.
-xtail   tail   clkb   vdd    vdd    sky130_fd_pr__pfet_01v8     w=8   l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58   ps=17.16    $ 0.27 V drop at slow, leaves the pair at gm/ID 11
-xinp    xn     inp    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5  nf=10 ad=17.4 as=20.88 pd=122.9  ps=147.48   $ gm/ID 11 at slow (VSG 0.75 V), sigma(Vth) 1.4 mV
-xinn    xp     inn    tail   tail   sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5  nf=10 ad=17.4 as=20.88 pd=122.9  ps=147.48   $ gm/ID 11 at slow (VSG 0.75 V), sigma(Vth) 1.4 mV
+* The tail is pulled to vss in reset, so that every decision starts from the
+* same state whatever the length of the reset. The pair (gates near vcm) is
+* then off, with no current through it or the reset switches. Its n-well is
+* tied to vdd, because a well on the tail would add to the tail's swing.
+xtail   tail   clkb   vdd    vdd    sky130_fd_pr__pfet_01v8     w=8   l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58   ps=17.16    $ 0.23 V drop at slow, leaves the pair at gm/ID 13
+xclamp  tail   clkb   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=2 ad=0.29  as=0.58  pd=2.58   ps=5.16     $ tail below 10 mV within 0.55 ns of clk falling
+xinp    xn     inp    tail   vdd    sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5  nf=10 ad=17.4 as=20.88 pd=122.9  ps=147.48   $ gm/ID 13 at slow (VSG 0.79 V), sigma(Vth) 1.4 mV
+xinn    xp     inn    tail   vdd    sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5  nf=10 ad=17.4 as=20.88 pd=122.9  ps=147.48   $ gm/ID 13 at slow (VSG 0.79 V), sigma(Vth) 1.4 mV
 
 * ---- regenerative latch -------------------------------------------------------------
 xcrossp latp   latn   xp     vdd    sky130_fd_pr__pfet_01v8_lvt w=12  l=0.5  nf=4 ad=1.74  as=2.61  pd=13.16  ps=19.74    $ 0.3 of its Vth reaches the input, area for 1.3 mV there
