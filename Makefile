@@ -6,9 +6,16 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ovemeta.toml
 RTL     := rtl/calibration_cosim.sv rtl/calibration.sv
 
-.PHONY: all rtl sine test pytest signoff pending clean last-decision
+.PHONY: all deps rtl sine test pytest signoff pending clean mismatch crossings
 
 all: rtl
+
+# ---- Python packages ---------------------------------------------------------------
+# Installed on every call, so a fresh clone with an empty HOME runs either
+# target directly; pip returns at once when they are already there.
+deps:
+	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore \
+	    $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # ---- calibration logic for d_cosim -------------------------------------------
 # vlnggen names its library after the first .v file, so with SystemVerilog
@@ -23,13 +30,13 @@ build/rtl/calibration.so: $(RTL)
 	mv build/rtl/.so $@
 
 # ---- simulation ------------------------------------------------------------------
-sine: rtl
+sine: deps rtl
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 
 # ---- checks ----------------------------------------------------------------------
-test: rtl pytest signoff pending
+test: deps rtl pytest signoff pending
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
@@ -43,8 +50,18 @@ clean:
 	rm -rf build
 
 # ---- sweeps outside CI ------------------------------------------------------------
-# The thresholds of the LSB decision take whole conversions, so they run here
-# and their results are recorded in the README.
-last-decision: rtl
-	$(SIGNOFF) sim sweeps/last_decision.toml last_decision --corner tt,slow,fast --samples 0 \
-	    --out build/signoff/last_decision
+# Longer than CI allows; their results are recorded in the README, failures too.
+CROSSINGS  := ss_hot_low,ff_hot_low,ff_cold_high,sf,fs
+SHORTEST   := comparator_decision detector_race ramp_steps switch_ron dac_settle
+
+mismatch: deps rtl
+	$(SIGNOFF) sim $(CONFIG) calibration --corner slow,fast --samples 10 \
+	    --out build/signoff/mismatch_calibration
+	$(SIGNOFF) sim sweeps/last_decision.toml last_decision --corner tt --samples 10 \
+	    --out build/signoff/mismatch_last_decision
+
+crossings: deps rtl
+	$(SIGNOFF) sim sweeps/crossings.toml $(SHORTEST) --corner $(CROSSINGS) \
+	    --out build/signoff/crossings_blocks
+	$(SIGNOFF) sim sweeps/crossings.toml calibration --corner ss_hot_low,ff_hot_low \
+	    --out build/signoff/crossings_calibration

@@ -2,15 +2,17 @@
 * channel_fixture.sp    Sources, impedances and loads around the channel
 * ==============================================================================
 * The including deck drives vinp_src, vinn_src and meta_off_src and sets
-* the parameter t_reset (release of rst_n). vshort adds a second clock rise
-* 20 ns after each sampling edge when a bench asks for it (pulse amplitude
-* -vdd), which ends a conversion after its first decisions.
+* the parameter t_reset (release of rst_n). vshort is idle here; a bench
+* controller moves its one low pulse to just after a decision, and the clock
+* rise that follows ends that conversion.
 .include $ROOT/circuits/sequencer.sp
 .include $ROOT/circuits/ovemeta.sp
 .model calibration_logic d_cosim simulation="$ROOT/build/rtl/calibration.so"
 
 * ---- supplies and references -----------------------------------------------------
-vsupply  vdd       0        {vdd}
+vsupply  vdd_src   0        {vdd}
+* A bench may step the supply after calibration through vstep.
+vstep    vdd       vdd_src  pulse(0 0 1 50n 50n 1 2)
 vrefsrc  vref_src  0        {vref}
 rref     vref_src  vrefp    10
 vcmsrc   vcm_src   0        {vcm}
@@ -20,7 +22,7 @@ ribias   0         ibias    10meg
 
 * ---- clock, reset and test input ---------------------------------------------------
 vclksrc  clk_main  0        pulse(0 {vdd} 20n 0.5n 0.5n {0.5/fsample-0.5n} {1/fsample})
-vshort   clk_src   clk_main pulse(0 0 38n 0.5n 0.5n 1.5n {1/fsample})
+vshort   clk_src   clk_main pulse(0 0 1 0.5n 0.5n 1n 1)
 rclk     clk_src   clk       50
 vrstsrc  rst_src   0  pwl(0 0 {t_reset} 0 {t_reset+0.5n} {vdd})
 rrst     rst_src   rst_n     50

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import BITS, LSB, signals
-from .search import bisect
+from .search import SearchError, bisect
 from .session import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +24,8 @@ PROBES = ["v(clk)", "v(done)", "v(meta)", "v(cal_done)", "v(cal_error)", "v(rst_
 T_RESET = 102e-9
 FIRST_EDGE = 20e-9
 LEAD = 30e-9
-SECOND_EDGE = 20e-9      # second clock rise of a short conversion, after its sampling edge
+FIRST_LIMIT = 40e-9      # a first decision later than this fails the conversion
+SECOND_DELAY = 0.2e-9    # from the first decision to the low pulse that ends a short conversion
 
 
 @dataclass
@@ -68,10 +69,9 @@ class Channel:
 
     def start(self):
         """Set up the simulator and run through reset and calibration."""
-        # xtrtol keeps trtol at its analog default of 7, which ngspice would
-        # otherwise drop to 1 for the d_cosim instance (fourfold time points).
+        # ngspice lowers trtol to 1 for any XSPICE instance; xtrtol sets it.
         for line in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue",
-                     "set xtrtol=7", "option klu", "save time " + " ".join(PROBES)):
+                     "set xtrtol=1", "option klu", "save time " + " ".join(PROBES)):
             self.session.command(line)
         # calibration must be over by the 16th clock edge (2 us)
         self.edge = 16
@@ -81,19 +81,17 @@ class Channel:
         return FIRST_EDGE + index * self.period
 
     def set_short(self, enabled):
-        """End each following conversion 20 ns after it starts, or not.
+        """End each following conversion right after its first decision, or not.
 
-        The second clock rise ends an open conversion as if meta had fired,
-        so only the first decisions are simulated. Searches that need the
-        MSB decision alone use it to save CPU time.
+        A second clock rise ends an open conversion as if meta had fired, so
+        only the MSB decision and the switching after it are simulated. The
+        searches that need the first decision alone use it to save CPU time.
         """
         self.short = enabled
-        self._second_edge(enabled)
 
-    def _second_edge(self, enabled):
-        low = -self.vdd if enabled else 0.0
-        period = self.period
-        self.session.command(f"alter @vshort[pulse] = [ 0 {low} 38n 0.5n 0.5n 1.5n {period:.6e} ]")
+    def _second_edge(self, when):
+        """One low pulse on clk from `when`, whose rising edge ends the conversion."""
+        self.session.command(f"alter @vshort[pulse] = [ 0 {-self.vdd} {when:.6e} 0.5n 0.5n 1n 1 ]")
 
     def set_meta_off(self, asserted):
         self.session.alter("vmosrc", self.vdd if asserted else 0.0)
@@ -108,16 +106,15 @@ class Channel:
         self.edge += 1
         end = self._edge_time(self.edge) - LEAD
 
-        # A conversion that the detector has already ended must not meet the
-        # second clock rise, which would start a whole new one.
+        # Stop at the first decision's valid or meta. Only valid needs the
+        # second clock rise; a meta has ended the conversion already.
         if self.short:
-            self.session.advance(begin + SECOND_EDGE - 4e-9)
-            ended = signals.crossings(self.session.vector("time"), self.session.vector("v(done)"),
-                                      self.vdd / 2)
-            if np.any(ended > begin):
-                self._second_edge(False)
-                self.session.advance(begin + SECOND_EDGE + 3e-9)
-                self._second_edge(True)
+            level = self.vdd / 2
+            self.session.advance(begin + 1e-9)
+            reached = self.session.advance_until(
+                begin + FIRST_LIMIT, [f"v(xadc.valid) > {level}", f"v(xadc.det_meta) > {level}"])
+            if reached < begin + FIRST_LIMIT and self.session.vector("v(xadc.valid)")[-1] > level:
+                self._second_edge(reached + SECOND_DELAY)
         self.session.advance(end)
         return self._result(input_lsb, begin, end)
 
@@ -159,29 +156,41 @@ class Channel:
         trip, _ = bisect(lambda x: self.convert(x).code >= 512, -span, span, steps)
         return trip
 
-    def lsb_transition(self, trip, steps):
-        """The 512 to 513 transition in LSB, with whole conversions.
+    def transition(self, code, low, high, steps):
+        """Input in LSB at which the code reaches `code`, with the detector off.
 
-        The first decision's offset differs from the later ones', so code 512
-        need not be 1 LSB wide and the bracket starts at the trip point.
+        Whole conversions, since every decision counts.
         """
         self.set_short(False)
-        transition, _ = bisect(lambda x: self.convert(x).code >= 513, trip + 0.05, trip + 2.0, steps)
-        return transition
+        self.set_meta_off(True)
+        found, _ = bisect(lambda x: self.convert(x).code >= code, low, high, steps)
+        return found
 
     def thresholds(self, centre, span, steps, decision):
         """Distances above and below centre at which the detector stops firing.
 
         The detector is armed, and only a meta of the given decision counts.
+        A conversion that another decision's meta ended fails the search, since
+        its outcome says nothing of the decision probed.
         """
         self.set_meta_off(False)
 
         def fires(x):
-            return self.convert(x).meta_decision == decision
+            ended = self.convert(x).meta_decision
+            if ended not in (-1, decision):
+                raise SearchError(f"decision {ended} ended the conversion at {x:.4f} LSB, "
+                                  f"not decision {decision}")
+            return ended == decision
 
         upper, _ = bisect(fires, centre, centre + span, steps)
         lower, _ = bisect(fires, centre - span, centre, steps)
         return upper - centre, centre - lower
+
+    def step_supply(self, delta, ramp=50e-9):
+        """Move vdd by delta volts over `ramp`, from the next clock period on."""
+        start = self._edge_time(self.edge) - LEAD + 2e-9
+        self.session.command(f"alter @vstep[pulse] = [ 0 {delta:.6g} {start:.6e} {ramp:.6e} {ramp:.6e} 1 2 ]")
+        self.vdd += delta
 
     def calibration(self):
         """Time from the release of rst_n to cal_done, cal_error and the ramp code."""

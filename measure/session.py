@@ -94,6 +94,22 @@ class Session:
         if reached < until:
             raise SimulationError(f"transient stopped at {reached:.4e} s before {until:.4e} s")
 
+    def advance_until(self, until, conditions):
+        """Run on until time `until` or until any of the conditions holds.
+
+        Each condition is an ngspice expression such as "v(x) > 0.9". Returns
+        the time reached, which is below `until` when a condition stopped it.
+        """
+        self.command("delete all")
+        self.command(f"stop when time > {until:.6e}")
+        for condition in conditions:
+            self.command(f"stop when {condition}")
+        if self.started:
+            self.command("resume")
+        else:
+            raise SimulationError("the transient must start with advance()")
+        return self.vector("time")[-1]
+
     def alter(self, source, value):
         self.command(f"alter {source} dc = {value:.9g}")
 
