@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ovemeta.toml
 RTL     := rtl/calibration_cosim.sv rtl/calibration.sv
 
-.PHONY: all deps rtl sine test pytest signoff pending clean mismatch crossings
+.PHONY: all deps rtl layout sine test pytest signoff pending clean mismatch crossings
 
 all: rtl
 
@@ -28,6 +28,14 @@ build/rtl/calibration.so: $(RTL)
 	    $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
 	test -f build/rtl/.so || { cat build/rtl/vlnggen.log; exit 1; }
 	mv build/rtl/.so $@
+
+# ---- layout of the core ------------------------------------------------------------
+# Each script writes build/layout/BLOCK.gds and refreshes its picture in layout/.
+CORE := $(wildcard layout/comparator.py layout/detector.py layout/ramp_dac.py)
+
+layout: deps
+	@mkdir -p build/layout
+	for script in $(CORE); do $(PYTHON) $$script || exit 1; done
 
 # ---- simulation ------------------------------------------------------------------
 sine: deps rtl
