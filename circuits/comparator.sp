@@ -57,21 +57,4 @@ xfln1   flag   setb   fla    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15    
 xfln2   fla    resetb vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
 xfln3   flag   resetb flb    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
 xfln4   flb    setb   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
-
-* ---- wire loads -------------------------------------------------------------------------------
-cwclkb  clkb   vss    3f    $ wire load, remove when drawn
-cwtail  tail   vss    4f    $ wire load, remove when drawn
-cwxp    xp     vss    2f    $ wire load, remove when drawn
-cwxn    xn     vss    2f    $ wire load, remove when drawn
-cwlatp  latp   vss    1.5f  $ wire load, remove when drawn
-cwlatn  latn   vss    1.5f  $ wire load, remove when drawn
-cwsetb  setb   vss    1f    $ wire load, remove when drawn
-cwrstb  resetb vss    1f    $ wire load, remove when drawn
-cwsrp   srp    vss    0.3f  $ wire load, remove when drawn
-cwsrn   srn    vss    0.3f  $ wire load, remove when drawn
-cwoutp  outp   vss    2f    $ wire load, remove when drawn
-cwoutn  outn   vss    2f    $ wire load, remove when drawn
-cwfla   fla    vss    0.3f  $ wire load, remove when drawn
-cwflb   flb    vss    0.3f  $ wire load, remove when drawn
-cwflag  flag   vss    2f    $ wire load, remove when drawn
 .ends comparator

@@ -338,3 +338,19 @@ def finger_row(cell, x, y, kind, finger_width, length, names, sides, vt="std", i
     if vt == "lvt":
         rect(cell, LVTN, x - LVTN_GATE, y - LVTN_GATE, x + total + LVTN_GATE, y + finger_width + LVTN_GATE)
     return row
+
+
+# ---- picture ----------------------------------------------------------------------------------
+def write_picture(gds, png, width, height, properties=None):
+    """Renders a GDS file to a PNG through KLayout, in the kit's layer colours if given."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    if properties:
+        view.load_layer_props(str(properties))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), width, height)
