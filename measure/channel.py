@@ -28,6 +28,11 @@ FIRST_LIMIT = 40e-9      # a first decision later than this fails the conversion
 SECOND_DELAY = 0.2e-9    # from the first decision to the low pulse that ends a short conversion
 
 
+# Without hsa compatibility the kit cells' scaled extraction is read otherwise
+# than in the batch decks, and the transient needs five times the iterations.
+PARSE_SETTINGS = ("set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue", "set num_threads=1")
+
+
 @dataclass
 class Conversion:
     input_lsb: float
@@ -47,7 +52,7 @@ class Channel:
         self.period = 1 / float(os.environ["SIGNOFF_FSAMPLE"])
         deck = self.run / f"{name}.sp"
         deck.write_text(self._deck(name))
-        self.session = Session(deck, self.run / f"{name}.log")
+        self.session = Session(deck, self.run / f"{name}.log", setup=PARSE_SETTINGS)
         self.edge = 0
         self.meta_off = False
         self.short = False
@@ -70,8 +75,7 @@ class Channel:
     def start(self):
         """Set up the simulator and run through reset and calibration."""
         # ngspice lowers trtol to 1 for any XSPICE instance; xtrtol sets it.
-        for line in ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue",
-                     "set xtrtol=1", "option klu", "save time " + " ".join(PROBES)):
+        for line in ("set xtrtol=1", "option klu", "save time " + " ".join(PROBES)):
             self.session.command(line)
         # calibration must be over by the 16th clock edge (2 us)
         self.edge = 16

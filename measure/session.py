@@ -41,7 +41,7 @@ class Session:
     later one, so every conversion lands in one simulation.
     """
 
-    def __init__(self, deck, log):
+    def __init__(self, deck, log, setup=()):
         name = ctypes.util.find_library("ngspice") or "libngspice.so"
         self.library = ctypes.CDLL(name)
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
@@ -54,6 +54,10 @@ class Session:
         self.library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2],
                                   None, None, None, None)
         self.started = False
+        # Settings that change how the deck is read (ngbehavior above all) must
+        # come before it is sourced, as a .spiceinit would give them to ngspice -b.
+        for line in setup:
+            self.command(line)
         self.command(f"source {Path(deck).resolve()}")
 
     # ---- callbacks ------------------------------------------------------------------
