@@ -10,9 +10,10 @@
 .model calibration_logic d_cosim simulation="$ROOT/build/rtl/calibration.so"
 
 * ---- supplies and references -----------------------------------------------------
-vsupply  vdd_src   0        {vdd}
-* A bench may step the supply after calibration through vstep.
-vstep    vdd       vdd_src  pulse(0 0 1 50n 50n 1 2)
+* A bench may step the supply after calibration by altering this pulse. A
+* second source in series would serve too, but costs eight times the Newton
+* iterations.
+vsupply  vdd       0        pulse({vdd} {vdd} 1 50n 50n 1 2)
 vrefsrc  vref_src  0        {vref}
 rref     vref_src  vrefp    10
 vcmsrc   vcm_src   0        {vcm}

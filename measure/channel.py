@@ -193,7 +193,8 @@ class Channel:
     def step_supply(self, delta, ramp=50e-9):
         """Move vdd by delta volts over `ramp`, from the next clock period on."""
         start = self._edge_time(self.edge) - LEAD + 2e-9
-        self.session.command(f"alter @vstep[pulse] = [ 0 {delta:.6g} {start:.6e} {ramp:.6e} {ramp:.6e} 1 2 ]")
+        self.session.command(f"alter @vsupply[pulse] = [ {self.vdd:.6g} {self.vdd + delta:.6g} {start:.6e} "
+                             f"{ramp:.6e} {ramp:.6e} 1 2 ]")
         self.vdd += delta
 
     def calibration(self):
