@@ -81,7 +81,7 @@ xloadf  flag 0 0 vdd vdd nc5 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save clk flag outp i(vcmp) v(diff) xdut.tail
+save clk flag outp i(vcmp) v(diff) xdut.tail intp intn
 tran 5p $&stop
 
 * ---- per-cycle measures ---------------------------------------------------------------
@@ -134,6 +134,13 @@ let tau_ps     = 1e12 * tau
 let t0_ns      = 1e9 * t0
 let reset_ns   = 1e9 * vecmax(resets)
 
+* The detector starts its ramp when the common mode of xp and xn crosses
+* 0.5 V. Its delay from clk is taken at the +1 LSB decision.
+let common     = (v(intp) + v(intn)) / 2
+let start      = 7 * 6n + 1n
+meas tran tcommon trig v(clk) val=$&half rise=1 td=$&start targ common val=0.5 rise=1 td=$&start
+let common_ns  = 1e9 * tcommon
+
 meas tran charge integ i(vcmp) from=6n to=138n
 let energy_pj  = -1e12 * charge * vsupply / cycles
 
@@ -184,7 +191,7 @@ let quiet_to   = firstn - 10n
 meas tran quiet integ i(vcmp) from=$&quiet_from to=$&quiet_to
 let reset_current_na = -1e9 * quiet / 50n
 
-print t_1lsb_ns t_4lsb_ns t_fs_ns skew_ps tau_ps t0_ns reset_ns energy_pj sign_errors
+print t_1lsb_ns t_4lsb_ns t_fs_ns skew_ps tau_ps t0_ns reset_ns energy_pj common_ns sign_errors
 print t_first_ns first_shift_ps first_shift_tau tail_long_v tail_short_v reset_current_na
 
 * ---- offset search ---------------------------------------------------------------------------

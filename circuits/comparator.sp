@@ -4,7 +4,7 @@
 .subckt comparator inp inn clk outp outn flag xp xn vdd vss
 
 * ---- clock inverter ------------------------------------------------------------
-xclkn   clkb   clk    vss    vss    sky130_fd_pr__nfet_01v8     w=3   l=0.15      ad=0.87  as=0.87  pd=6.58   ps=6.58     $ tail, clamp and four reset gates, about 22 fF
+xclkn   clkb   clk    vss    vss    sky130_fd_pr__nfet_01v8     w=3   l=0.15      ad=0.87  as=0.87  pd=6.58   ps=6.58     $ tail, clamp and four reset gates, about 25 fF
 xclkp   clkb   clk    vdd    vdd    sky130_fd_pr__pfet_01v8     w=6   l=0.15      ad=1.74  as=1.74  pd=12.58  ps=12.58
 
 * ---- tail and input pair -----------------------------------------------------------
@@ -12,19 +12,19 @@ xclkp   clkb   clk    vdd    vdd    sky130_fd_pr__pfet_01v8     w=6   l=0.15    
 * same state whatever the length of the reset. The pair (gates near vcm) is
 * then off, with no current through it or the reset switches. Its n-well is
 * tied to vdd, because a well on the tail would add to the tail's swing.
-xtail   tail   clkb   vdd    vdd    sky130_fd_pr__pfet_01v8     w=8   l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58   ps=17.16    $ 0.23 V drop at slow, leaves the pair at gm/ID 13
+xtail   tail   clkb   vdd    vdd    sky130_fd_pr__pfet_01v8     w=10  l=0.15 nf=2 ad=1.45  as=2.9   pd=10.58  ps=21.16    $ 0.18 V drop at slow, 0.08 ns faster than 8 there
 xclamp  tail   clkb   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=2 ad=0.29  as=0.58  pd=2.58   ps=5.16     $ tail below 10 mV within 0.55 ns of clk falling
-xinp    xn     inp    tail   vdd    sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5  nf=10 ad=17.4 as=20.88 pd=122.9  ps=147.48   $ gm/ID 13 at slow (VSG 0.79 V), sigma(Vth) 1.4 mV
-xinn    xp     inn    tail   vdd    sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5  nf=10 ad=17.4 as=20.88 pd=122.9  ps=147.48   $ gm/ID 13 at slow (VSG 0.79 V), sigma(Vth) 1.4 mV
+xinp    xn     inp    tail   vdd    sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5  nf=10 ad=17.4 as=20.88 pd=122.9  ps=147.48   $ VSG 0.83 V at slow, sigma(Vth) 1.4 mV
+xinn    xp     inn    tail   vdd    sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5  nf=10 ad=17.4 as=20.88 pd=122.9  ps=147.48   $ VSG 0.83 V at slow, sigma(Vth) 1.4 mV
 
 * ---- regenerative latch -------------------------------------------------------------
-xcrossp latp   latn   xp     vdd    sky130_fd_pr__pfet_01v8_lvt w=12  l=0.5  nf=4 ad=1.74  as=2.61  pd=13.16  ps=19.74    $ 0.3 of its Vth reaches the input, area for 1.3 mV there
-xcrossn latn   latp   xn     vdd    sky130_fd_pr__pfet_01v8_lvt w=12  l=0.5  nf=4 ad=1.74  as=2.61  pd=13.16  ps=19.74    $ 0.3 of its Vth reaches the input, area for 1.3 mV there
+xcrossp latp   latn   xp     vdd    sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35 nf=4 ad=2.32  as=3.48  pd=17.16  ps=25.74    $ shortest lvt length for 40 % less tau at slow, wider to keep the gate area
+xcrossn latn   latp   xn     vdd    sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35 nf=4 ad=2.32  as=3.48  pd=17.16  ps=25.74    $ shortest lvt length for 40 % less tau at slow, wider to keep the gate area
 xlatchp latp   latn   vss    vss    sky130_fd_pr__nfet_01v8_lvt w=3   l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58   ps=7.16     $ lvt, since nfet_01v8 is off at the 0.72 V metastable point at slow
 xlatchn latn   latp   vss    vss    sky130_fd_pr__nfet_01v8_lvt w=3   l=0.15 nf=2 ad=0.435 as=0.87  pd=3.58   ps=7.16     $ lvt, since nfet_01v8 is off at the 0.72 V metastable point at slow
 
 * ---- reset switches ------------------------------------------------------------------
-xrstlp  latp   clkb   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58     $ flag back low within 0.4 ns of clk at slow
+xrstlp  latp   clkb   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58     $ flag back low within 0.55 ns of clk at slow, extracted
 xrstln  latn   clkb   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
 xrstxp  xp     clkb   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58
 xrstxn  xn     clkb   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15      ad=0.58  as=0.58  pd=4.58   ps=4.58

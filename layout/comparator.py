@@ -37,6 +37,13 @@ LAT_X = 1.6             # latp and latn trunks through the latch, mirrored
 STAGE_X = 4.9           # latp and latn trunks into the output stage
 CLOCK_X = 2.0           # gate of the clock inverter
 PAIR_METAL = 3.5        # half height of met1 on the pair's contact columns
+LATCH_W = 4.0           # finger width of the latch PMOS
+LATCH_L = 0.35
+LATCH_GAP = 0.7         # between the two units of a latch PMOS row
+DUMMY_GAP = 0.4
+LATCH_TRACK = 0.7       # latp and latn gate tracks of the latch PMOS, apart to cut their coupling
+N_TRACK = 0.6
+RESET_X = 2.35          # inner edge of the reset switches
 
 
 # ---- drawing helpers ---------------------------------------------------------------------
@@ -270,7 +277,7 @@ def output_stage(cell, y_top, lat_x=STAGE_X, reach=EDGE - 0.3):
 # ---- comparator ------------------------------------------------------------------------------
 def comparator(cell):
     ports = {}
-    xp_levels, lat_levels = [], []
+    xp_levels = []
 
     # ---- clamp and clock inverter NMOS ----
     y_rail = -0.4
@@ -291,7 +298,7 @@ def comparator(cell):
     b_top = clk_y - BAR_TRACK - BAR_OFFSET
 
     # ---- tail and clock inverter PMOS ----
-    tail = finger_row(cell, -0.6, b_top - 4, "p", 4, 0.15, ["tail", "tail"], {"tail": "top"}, implant=False)
+    tail = finger_row(cell, -0.6, b_top - 5, "p", 5, 0.15, ["tail", "tail"], {"tail": "top"}, implant=False)
     clock_p = mos(cell, CLOCK_X - 0.375, b_top - 6, "p", 6, 0.15, 1, gate="top", implant=False)
     implant(cell, PSDM, [tail.diff, clock_p.diff], 0.125)
     well_top = b_top + 1.0
@@ -379,55 +386,61 @@ def comparator(cell):
     # A 2x2 quad of two-finger units: xcrossp (A) beside xcrossn (B), then B
     # beside A, with their gate bars facing a channel between the rows.
     rail_2 = c2 - TAP_GAP - TAP_WIDTH / 2
-    d1 = rail_2 - TAP_WIDTH / 2 - TAP_GAP - 3
-    latch_y = [d1 - BAR_OFFSET - BAR_TRACK, d1 - BAR_OFFSET - BAR_TRACK - TRACK]
-    d2 = latch_y[1] - BAR_TRACK - BAR_OFFSET - 3
+    p1 = rail_2 - TAP_WIDTH / 2 - TAP_GAP - LATCH_W
+    latch_y = [p1 - BAR_OFFSET - BAR_TRACK, p1 - BAR_OFFSET - BAR_TRACK - LATCH_TRACK]
+    p2 = latch_y[1] - BAR_TRACK - BAR_OFFSET - LATCH_W
+    unit = 2 * LATCH_L + 3 * 0.3
     source = {"a": "xp", "b": "xn"}
     drain = {"a": "latp", "b": "latn"}
     trunk = {"xp": -XP_X, "xn": XP_X, "latp": -LAT_X, "latn": LAT_X}
-    for index, y in enumerate((d1, d2)):
+    for index, y in enumerate((p1, p2)):
         side = "bottom" if index == 0 else "top"
         units = {}
-        for name, x in zip(("ab" if index == 0 else "ba"), (-2.3, 0.4)):
-            units[name] = finger_row(cell, x, y, "p", 3, 0.5, [name, name], {name: side}, implant=False)
-        dummies = [mos(cell, x, y, "p", 3, 0.5, 1, gate=side, implant=False) for x in (-3.7, 2.6)]
+        for name, x in zip(("ab" if index == 0 else "ba"), (-LATCH_GAP / 2 - unit, LATCH_GAP / 2)):
+            units[name] = mos(cell, x, y, "p", LATCH_W, LATCH_L, 2, gate=side, metal=False, implant=False)
+        outer = LATCH_GAP / 2 + unit + DUMMY_GAP
+        dummies = [mos(cell, x, y, "p", LATCH_W, LATCH_L, 1, gate=side, implant=False)
+                   for x in (-outer - LATCH_L - 0.6, outer)]
         for dummy in dummies:
             tie_dummy(cell, dummy, side)
-            outer = dummy.columns[0] if dummy.columns[0] < 0 else dummy.columns[1]
-            sign = -1 if outer < 0 else 1
-            hline(cell, MET1, outer, sign * (WELL_TAP_X + 0.2), dummy.column_metal[0] + 0.15, 0.3)
+            end = dummy.columns[0] if dummy.columns[0] < 0 else dummy.columns[1]
+            sign = -1 if end < 0 else 1
+            hline(cell, MET1, end, sign * (WELL_TAP_X + 0.2), dummy.column_metal[0] + 0.15, 0.3)
         boxes = [units["a"].diff, units["b"].diff] + [d.diff for d in dummies]
         implant(cell, PSDM, boxes, 0.125)
         implant(cell, LVTN, boxes, 0.18)
 
-        # sources and drains, one level a net in the lower row where the straps cross
-        mid = y + 1.5
+        # sources and drains, one level a net in the lower row where the straps
+        # cross, with latp and latn on the outer two. The columns carry met1
+        # only about their own strap, to keep drain to source coupling down.
+        mid = y + LATCH_W / 2
         if index == 0:
-            levels = {"xp": mid + 0.5, "xn": mid + 0.5, "latp": mid - 0.5, "latn": mid - 0.5}
+            levels = {"xp": mid + 0.6, "xn": mid + 0.6, "latp": mid - 0.6, "latn": mid - 0.6}
         else:
-            levels = {"xp": mid + 0.75, "latp": mid + 0.25, "latn": mid - 0.25, "xn": mid - 0.75}
+            levels = {"latp": mid + 1.2, "xp": mid + 0.4, "xn": mid - 0.4, "latn": mid - 1.2}
         for name in ("a", "b"):
             columns = units[name].columns
+            for x, net in zip(columns, (source[name], drain[name], source[name])):
+                mcon_column(cell, x, levels[net] - 0.4, levels[net] + 0.4)
             strap(cell, [columns[0], columns[2]], levels[source[name]], trunk[source[name]])
             strap(cell, [columns[1]], levels[drain[name]], trunk[drain[name]])
-        xp_levels += [levels["xp"], levels["xn"]]
-        lat_levels += [levels["latp"], levels["latn"]]
 
         # gates, latn on the upper channel track and latp on the lower, with the
         # two long stubs apart on the right-hand bar
         for name in ("a", "b"):
-            box = units[name].bars[0][2]
+            box = units[name].gate_bar[side]
             x = (box[0] + box[2]) / 2
             track = 0 if name == "a" else 1
             if track != index:
                 x += -0.3 if index == 0 else 0.3
             gate_stub(cell, x, box, latch_y[track])
-    strap(cell, [-1.35, 1.65], latch_y[0], LAT_X)
-    strap(cell, [-1.35, 1.05], latch_y[1], -LAT_X)
-    lat_levels += latch_y
+    left, right = -LATCH_GAP / 2 - unit / 2, LATCH_GAP / 2 + unit / 2
+    strap(cell, [left, right + 0.3], latch_y[0], LAT_X)
+    strap(cell, [right - 0.3, left], latch_y[1], -LAT_X)
+    lat_high = p1 + LATCH_W / 2 - 0.6
 
     # ---- well rails, side taps and the well ----
-    rail_3 = d2 - TAP_GAP - TAP_WIDTH / 2
+    rail_3 = p2 - TAP_GAP - TAP_WIDTH / 2
     well_x = WELL_TAP_X + TAP_WIDTH + 0.25
     rect(cell, NWELL, -well_x, rail_3 - TAP_WIDTH / 2 - 0.3, well_x, well_top)
     for y in (rail_1, rail_2, rail_3):
@@ -440,113 +453,108 @@ def comparator(cell):
         vline(cell, MET1, (x0 + x1) / 2, rail_3, rail_1)
         vline(cell, LI, (x0 + x1) / 2, rail_3, rail_1, 0.17)
 
-    # ---- latch NMOS ----
-    # A 2x2 quad: xlatchp (A) beside xlatchn (B) here, B beside A in the reset
-    # row below. Each row shares its vss column and has a dummy at each end.
+    # ---- latch NMOS and reset switches ----
+    # Two rows about a substrate rail, each a cross-coupled pair: xlatchp (A)
+    # beside xlatchn (B) above the rail, B beside A below it, with a dummy at
+    # each end. The reset switches stand beside the upper row.
     pair_width = 2 * 0.75 + JOIN
-    e1 = rail_3 - 2.0 - 1.5
-    upper = chain(cell, -pair_width / 2, e1, "n", 1.5, 0.15, 2, "top")
-    upper_dummies = [mos(cell, x, e1, "n", 1.5, 0.15, 1, gate="top", implant=False)
+    n_tracks = [rail_3 - 1.0, rail_3 - 1.0 - N_TRACK]
+    n1 = n_tracks[1] - BAR_TRACK - BAR_OFFSET - 1.5
+    upper = chain(cell, -pair_width / 2, n1, "n", 1.5, 0.15, 2, "top")
+    upper_dummies = [mos(cell, x, n1, "n", 1.5, 0.15, 1, gate="top", implant=False)
                      for x in (-pair_width / 2 - 1.05, pair_width / 2 + 0.3)]
+    resets = [finger_row(cell, x, n1, "n", 2, 0.15, ["r", "r"], {"r": "top"}, implant=False)
+              for x in (-RESET_X - 1.2, RESET_X)]
     boxes = [upper[0].diff, upper[1].diff] + [d.diff for d in upper_dummies]
-    implant(cell, NSDM, boxes, 0.125)
+    implant(cell, NSDM, boxes + [r.diff for r in resets], 0.125)
     implant(cell, LVTN, boxes, 0.18)
 
-    e_gate = [e1 + 1.5 + BAR_OFFSET + BAR_TRACK, e1 + 1.5 + BAR_OFFSET + BAR_TRACK + TRACK]
-    # latp takes the track nearer the row, which evens its load to the well rail with latn
-    gate_stub(cell, centre(upper[0]), upper[0].gate_bar["top"], e_gate[1])
-    gate_stub(cell, centre(upper[1]), upper[1].gate_bar["top"], e_gate[0])
-    strap(cell, [centre(upper[0])], e_gate[1], LAT_X)
-    strap(cell, [centre(upper[1])], e_gate[0], -LAT_X)
-    lat_levels += e_gate
+    # upper row gates, latn on the track next to the row and latp beyond it. The
+    # tracks stay 1 um clear of the well rail, which evens the rail load of
+    # latp and latn to 0.1 fF and holds the offset at fast below 0.1 mV.
+    gate_stub(cell, centre(upper[0]), upper[0].gate_bar["top"], n_tracks[1])
+    gate_stub(cell, centre(upper[1]), upper[1].gate_bar["top"], n_tracks[0])
+    strap(cell, [centre(upper[0])], n_tracks[1], LAT_X)
+    strap(cell, [centre(upper[1])], n_tracks[0], -LAT_X)
 
-    # drains to one strap level below the row, the shared source to the rail
-    e_drain = e1 - 0.45
-    y_rail_e = e_drain - 0.6
-    for x, net in ((upper[0].columns[0], "latp"), (upper[1].columns[1], "latn")):
-        vline(cell, MET1, x, e_drain, e1 + 0.3)
-        strap(cell, [x], e_drain, trunk[net])
-    vline(cell, MET1, 0, y_rail_e, e1 + 0.3, 0.45)
-    lat_levels.append(e_drain)
-    for dummy in upper_dummies:
-        tie_dummy(cell, dummy, "top")
-        for x in dummy.columns:
-            vline(cell, MET1, x, y_rail_e, e1 + 0.3)
+    # drains of the latch and the reset switches on one level
+    n1_mid = n1 + 0.75
+    columns = list(zip(resets[0].columns, ["xp", "vss", "latp"]))
+    columns += list(zip(resets[1].columns, ["latn", "vss", "xn"]))
+    columns += [(upper[0].columns[0], "latp"), (upper[1].columns[1], "latn")]
+    for net in ("xp", "xn", "latp", "latn"):
+        strap(cell, [x for x, name in columns if name == net], n1_mid, trunk[net])
+    xp_low = n1_mid
+
+    # clkb to the reset gates on met4, down a stack at the end of each bar
+    clkb_low = n1 + 2 + BAR_OFFSET
+    for row in resets:
+        box = row.bars[0][2]
+        x = box[2] - 0.085 if box[0] > 0 else box[0] + 0.085
+        rect(cell, MCON, x - 0.085, clkb_low - 0.085, x + 0.085, clkb_low + 0.085)
+        supply_drop(cell, x, clkb_low)
+        hline(cell, MET4, 0, x, clkb_low, TRUNK, square=True)
+    vline(cell, MET4, 0, clkb_y, clkb_low, TRUNK, square=True)
 
     # ---- substrate rail between the two latch rows ----
+    y_rail_e = n1 - TAP_GAP - TAP_WIDTH / 2
     rail(cell, "p", -5.0, 5.0, y_rail_e)
     hline(cell, MET1, 5.0, SUPPLY_X, y_rail_e, RAIL)
     supply_drop(cell, SUPPLY_X, y_rail_e)
+    vline(cell, MET1, 0, y_rail_e, n1 + 0.3, 0.45)
+    for row in resets:
+        vline(cell, MET1, row.columns[1], y_rail_e, n1 + 0.3)
+    for dummy in upper_dummies:
+        tie_dummy(cell, dummy, "top")
+        vline(cell, MET1, dummy.columns[0] if dummy.columns[0] < 0 else dummy.columns[1], y_rail_e, n1 + 0.3)
 
-    # ---- reset switches and the lower latch row ----
-    e_strap = [y_rail_e - 0.6 - TRACK * k for k in range(3)]
-    e2 = e_strap[2] - 0.45 - 2
-    lower = chain(cell, -pair_width / 2, e2, "n", 1.5, 0.15, 2, "bottom")
-    lower_dummies = [mos(cell, x, e2, "n", 1.5, 0.15, 1, gate="bottom", implant=False)
+    # ---- lower latch row ----
+    n2 = y_rail_e - TAP_WIDTH / 2 - TAP_GAP - 1.5
+    lower = chain(cell, -pair_width / 2, n2, "n", 1.5, 0.15, 2, "bottom")
+    lower_dummies = [mos(cell, x, n2, "n", 1.5, 0.15, 1, gate="bottom", implant=False)
                      for x in (-pair_width / 2 - 1.05, pair_width / 2 + 0.3)]
-    resets = [finger_row(cell, x, e2, "n", 2, 0.15, ["r", "r"], {"r": "bottom"}, implant=False)
-              for x in (-pair_width / 2 - 1.05 - 0.5 - 1.2, pair_width / 2 + 0.3 + 0.75 + 0.5)]
     boxes = [lower[0].diff, lower[1].diff] + [d.diff for d in lower_dummies]
-    implant(cell, NSDM, boxes + [r.diff for r in resets], 0.125)
+    implant(cell, NSDM, boxes, 0.125)
     implant(cell, LVTN, boxes, 0.18)
-    level = {"xp": 0, "xn": 0, "latp": 1, "latn": 2}
-    columns = list(zip(resets[0].columns, ["xp", "vss", "latp"]))
-    columns += list(zip(resets[1].columns, ["latn", "vss", "xn"]))
-    columns += [(lower[0].columns[0], "latn"), (lower[1].columns[1], "latp")]
-    for x, net in columns:
-        if net == "vss":
-            vline(cell, MET1, x, resets[0].column_metal[1] - 0.1, y_rail_e)
-        else:
-            vline(cell, MET1, x, e2 + 1.2, e_strap[level[net]])
-    for net in ("xp", "xn", "latp", "latn"):
-        strap(cell, [x for x, name in columns if name == net], e_strap[level[net]], trunk[net])
-    vline(cell, MET1, 0, y_rail_e, e2 + 1.2, 0.45)
+    vline(cell, MET1, 0, y_rail_e, n2 + 1.2, 0.45)
     for dummy in lower_dummies:
         tie_dummy(cell, dummy, "bottom")
         for x in dummy.columns:
-            vline(cell, MET1, x, y_rail_e, e2 + 1.2)
-    lat_levels += e_strap[1:]
-    xp_levels.append(e_strap[0])
+            vline(cell, MET1, x, y_rail_e, n2 + 1.2)
 
-    # gates below, latp and latn on one level and clkb on the next
-    low_gate = e2 - BAR_OFFSET - BAR_TRACK
-    clkb_low = low_gate - TRACK
+    # drains cross, so each takes a level
+    n2_mid = n2 + 0.75
+    level = {"latp": n2_mid + 0.35, "latn": n2_mid - 0.35}
+    strap(cell, [lower[1].columns[1]], level["latp"], -LAT_X)
+    strap(cell, [lower[0].columns[0]], level["latn"], LAT_X)
+
+    # gates below, latp to the left and latn to the right on one track
+    low_gate = n2 - BAR_OFFSET - BAR_TRACK
     for device, net in ((lower[0], "latp"), (lower[1], "latn")):
         gate_stub(cell, centre(device), device.gate_bar["bottom"], low_gate)
         strap(cell, [centre(device)], low_gate, trunk[net])
-    reset_x = []
-    for row in resets:
-        box = row.bars[0][2]
-        reset_x.append((box[0] + box[2]) / 2)
-        gate_stub(cell, reset_x[-1], box, clkb_low)
-    hline(cell, MET2, reset_x[0], reset_x[1], clkb_low)
-    via_pad(cell, 0, clkb_low, MET2, MET4)
-    rect(cell, MET3, -0.35, clkb_low - 0.19, 0.35, clkb_low + 0.19)
-    vline(cell, MET4, 0, clkb_y, clkb_low, TRUNK, square=True)
 
     # ---- output stage ----
-    bottom, pins = output_stage(cell, clkb_low - 0.6)
+    bottom, pins = output_stage(cell, low_gate - 0.3)
     supply_drop(cell, SUPPLY_X, pins["vss"][2])
     supply_drop(cell, -SUPPLY_X, pins["vdd"][2])
     for name in ("outp", "outn", "flag"):
         ports[name] = pins[name]
 
     # ---- trunks ----
-    xp_low, xp_high = min(xp_levels), max(xp_levels)
+    xp_high = max(xp_levels)
     for sign in (-1, 1):
         vline(cell, MET3, sign * XP_X, xp_low, xp_high, TRUNK, square=True)
         hline(cell, MET3, sign * XP_X, sign * EDGE, xp_high, TRUNK)
     ports["xp"] = (MET3, -EDGE + 0.2, xp_high)
     ports["xn"] = (MET3, EDGE - 0.2, xp_high)
 
-    # latch trunks jog out above the output stage to its inputs
-    lat_high = max(lat_levels)
-    jog = clkb_low - 0.35
+    # latch trunks jog out at the lowest track to the inputs of the output stage
     for name, sign in (("latp", -1), ("latn", 1)):
         _, x, y_end = pins[name]
-        vline(cell, MET3, sign * LAT_X, jog, lat_high, TRUNK, square=True)
-        hline(cell, MET3, sign * LAT_X, x, jog, TRUNK, square=True)
-        vline(cell, MET3, x, y_end, jog, TRUNK, square=True)
+        vline(cell, MET3, sign * LAT_X, low_gate, lat_high, TRUNK, square=True)
+        hline(cell, MET3, sign * LAT_X, x, low_gate, TRUNK, square=True)
+        vline(cell, MET3, x, y_end, low_gate, TRUNK, square=True)
     return bottom, ports
 
 
