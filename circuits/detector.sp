@@ -1,36 +1,66 @@
 * ==============================================================================
-* detector.sp    Metastability detector: ramp, threshold and arbiter
+* detector.sp    Metastability detector: ramp start, trip copy and arbiter
 * ==============================================================================
-.subckt detector ramp clk flag clr meta_off en valid meta vdd vss
+.subckt detector xp xn clk flag clr meta_off ramp en valid meta vdd vss
 
-* ---- ramp capacitor and reset ------------------------------------------------
-xcramp  ramp   vss    sky130_fd_pr__cap_mim_m3_1                w=1    l=1                                          $ smallest capm, devices and route add 3.5 fF
-xrstc   ramp   clkb   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ ramp from vdd to 1 mV in 0.5 ns at slow
+* ---- end of integration ------------------------------------------------------
+* startb holds the ramp in reset and falls once the common mode of the
+* comparator's integration nodes reaches the latch threshold, so the ramp
+* starts at the end of integration. The clocked pull-down xsnf lowers that
+* threshold most at the slow corner, where the comparator's integration gain
+* is highest. It holds S_r / tau within 5.6 to 8.9 over the corners, against
+* 4.7 to 11.2 without it (detector_window). A decision whose integration
+* nodes never rise is started by clkdel instead, so it ends by the set rule
+* and never without an answer.
+xspp    startb xp     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ holds startb high through reset, 0.5 fF on xp
+xspn    startb xn     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ same load on xn
+xsnp    startb xp     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ lvt for a fast fall, about 3 fF on xp
+xsnn    startb xn     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ same load on xn
+xsnf    startb clk    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ ratio against xspp and xspn sets the threshold
+xsto    startb clkdel vss    vss    sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ time-out start, overrides both pull-ups
+
+* ---- time-out ----------------------------------------------------------------
+* clkdel rises about 1.6 ns after clk at tt and fast and 2 ns at slow, well
+* after the latest end of integration, and falls soon after clk. At slow the
+* clocked pull-down alone may start a stalled decision sooner.
+xdl1p   dlya   clk    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ fast recovery in reset
+xdl1n   dlya   clk    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long, slow fall sets the delay
+xdlc    vss    dlya   vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ gate load, about 35 fF
+xdl2p   clkdel dlya   vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
+xdl2n   clkdel dlya   vss    vss    sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ falls fast in reset
+
+* ---- ramp reset --------------------------------------------------------------
+* The ramp current keeps flowing into the ramp during reset and returns
+* through these switches, so no drain floats and nothing is dumped at the start.
+xrst    ramp   startb vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ about 50 mV at the largest current
 xrsto   ramp   meta_off vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ static, long for low leakage at fast
 
-* ---- clock and ramp enable ---------------------------------------------------
-* en also falls at the threshold, so the ramp stops near 1 V and the DAC
-* drains never swing to vdd, which would kick pbias.
-xckn    clkb   clk    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ reset switch and two gates
-xckp    clkb   clk    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ reset switch and two gates
-xenp1   enx1   flag   vdd    vdd    sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ NOR4, four in series
-xenp2   enx2   meta_off enx1   vdd    sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ NOR4, four in series
-xenp3   enx3   trip   enx2   vdd    sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ NOR4, four in series
-xenp4   en     clkb   enx3   vdd    sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ clkb arrives last, next to the output
-xenn1   en     clkb   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
-xenn2   en     meta_off vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
-xenn3   en     flag   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
-xenn4   en     trip   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
+* ---- trip path ---------------------------------------------------------------
+* A copy of the comparator's output inverter and flag gate, with the same
+* devices and loads, so trip follows the ramp as flag follows the latch. The
+* sizes must follow comparator.sp. cwtrip stands for the flag's route through
+* the comparator and the channel top (2 and 4 fF).
+xtbn    setr   ramp   vss    vss    sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ copy of xbufpn
+xtbp    setr   ramp   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copy of xbufpp
+xtlp    slr    setr   vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ SR latch input load, as xsrp1
+xtln    slr    setr   vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ SR latch input load, as xsrp3
+xtfp1   trip   setr   vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ copy of xflp1
+xtfp2   trip   vdd    vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ copy of xflp2, held off
+xtfn1   trip   setr   tfa    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copy of xfln1
+xtfn2   tfa    vdd    vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copy of xfln2, held on
+xtfn3   trip   vdd    tfb    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copy of xfln3, held on
+xtfn4   tfb    setr   vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copy of xfln4
 
-* ---- ramp threshold ----------------------------------------------------------
-* An lvt pull-down against a weak load trips near 0.95 V on the ramp at
-* every corner. rampb is restored while clk is low, with the foot off.
-xthn    rampb  ramp   thx    vss    sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ lvt, trips 20% lower than nfet_01v8
-xthf    thx    clk    vss    vss    sky130_fd_pr__nfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ foot, no crowbar while rampb is restored
-xthp    rampb  vss    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ weak load, about 1 uA
-xthc    rampb  clk    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ restores rampb while clk is low
-xtrn    trip   rampb  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ sharpens the slow edge
-xtrp    trip   rampb  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ sharpens the slow edge, drives 6 fF
+* ---- ramp stop ---------------------------------------------------------------
+* en falls on trip alone, so the current turns to the dump once the ramp has
+* won and the ramp holds just above its threshold until reset. Stopping on
+* flag as well kicked the ramp through the steering switch's gate and made a
+* trip a few ps behind every flag. The load-only inverter on flag matches the
+* en inverter on trip.
+xenip   en     trip   vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ drives two small gates
+xenin   en     trip   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
+xenfp   enf    flag   vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ load only, as xenip
+xenfn   enf    flag   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ load only, as xenin
 
 * ---- arbiter -----------------------------------------------------------------
 * Both requests are gated by clk, so both grants drop together when clk falls
@@ -79,10 +109,16 @@ xmon    meta   metab  vss    vss    sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad
 xmop    meta   metab  vdd    vdd    sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ three kit inputs and the route
 
 * ---- wire loads --------------------------------------------------------------
-cwramp  ramp   vss    1f   $ wire load, remove when drawn
-cwclkb  clkb   vss    1.5f $ wire load, remove when drawn
-cwrampb rampb  vss    0.5f $ wire load, remove when drawn
-cwtrip  trip   vss    1f   $ wire load, remove when drawn
+cwstartb startb vss   1f   $ wire load, remove when drawn
+cwdlya  dlya   vss    0.5f $ wire load, remove when drawn
+cwclkd  clkdel vss    0.5f $ wire load, remove when drawn
+cwramp  ramp   vss    1.5f $ wire load, remove when drawn
+cwsetr  setr   vss    1f   $ wire load, remove when drawn
+cwslr   slr    vss    2f   $ wire load, remove when drawn
+cwtfa   tfa    vss    0.3f $ wire load, remove when drawn
+cwtfb   tfb    vss    0.3f $ wire load, remove when drawn
+cwtrip  trip   vss    6f   $ wire load, remove when drawn
+cwenf   enf    vss    0.3f $ wire load, remove when drawn
 cwholdv holdv  vss    1f   $ wire load, remove when drawn
 cwholdm holdm  vss    1f   $ wire load, remove when drawn
 cwgrntv grantv vss    0.5f $ wire load, remove when drawn

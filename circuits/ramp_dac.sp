@@ -1,18 +1,37 @@
 * ==============================================================================
 * ramp_dac.sp    Binary current DAC that charges the detector ramp
 * ==============================================================================
-.subckt ramp_dac ibias code0 code1 code2 code3 code4 en iout vdd vss
+.subckt ramp_dac ibias code0 code1 code2 code3 code4 cal_done en iout vdd vss
 
 * ---- bias mirror -------------------------------------------------------------
 xnd     ibias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=8.4  l=1    ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 10 uA at 1.2 uA/um
-xnm     pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=1.26 l=1    ad=0.365 as=0.365 pd=3.1   ps=3.1   $ 3:20, 1.5 uA into two units
-xpd0    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode of two units, Iu = 0.75 uA
-xpd1    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode of two units, Iu = 0.75 uA
+xnm     pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=4.59 l=1    ad=1.331 as=1.331 pd=10.18 ps=10.18 $ 5.5 uA into six units
+xpd0    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.91 uA in calibration
+xpd1    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.91 uA in calibration
+xpd2    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.91 uA in calibration
+xpd3    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.91 uA in calibration
+xpd4    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.91 uA in calibration
+xpd5    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.91 uA in calibration
 
-* ---- base current, 10 units --------------------------------------------------
-* Units are lvt for drain headroom at 1.62 V. L is 2 um, not longer, because a
-* code change moves the gate charge of the switched units and pbias must
-* recover within a clk half period.
+* ---- window ratio ------------------------------------------------------------
+* Two more units join the diode of six when cal_done rises, so every current
+* falls to 3/4 of the one that the search found and the window grows by
+* K = 4/3. The code needs no arithmetic and cannot leave its range. For a
+* threshold T from a residue r, K - 1 = ln(r / T) / (S_r / tau), with S_r the
+* part of the window that scales with 1 / I at the trip. S_r / tau came to 5.6,
+* 8.9 and 8.1 at slow, tt and fast (detector_window), which for r = 4 LSB and
+* T = 0.3 LSB asks 0.46, 0.29 and 0.32, so 1/3 is taken.
+xpk0    pdk    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ joins the diode after calibration
+xpk1    pdk    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ joins the diode after calibration
+xpks    pbias  caldb  pdk    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ closes on cal_done, static
+xcdn    caldb  cal_done vss  vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
+xcdp    caldb  cal_done vdd  vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
+
+* ---- base current, 26 units --------------------------------------------------
+* The base carries most of the smallest trip current, found at the slow corner,
+* and the code spans the corners and mismatch in steps of 2 to 3%. Units are
+* lvt for drain headroom at 1.62 V, and only their drains are switched, so
+* pbias sees no gate charge when the code changes.
 xb0     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
 xb1     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
 xb2     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
@@ -23,6 +42,22 @@ xb6     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad
 xb7     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
 xb8     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
 xb9     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb10    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb11    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb12    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb13    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb14    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb15    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb16    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb17    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb18    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb19    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb20    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb21    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb22    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb23    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb24    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
+xb25    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
 
 * ---- bit 0, 1 unit -----------------------------------------------------------
 xu0a    drn0   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
@@ -79,23 +114,26 @@ xci3n   codeb3 code3  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad
 xci3p   codeb3 code3  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
 xci4n   codeb4 code4  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
 xci4p   codeb4 code4  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
-xs0     sum    codeb0 drn0   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 0.75 uA
-xs1     sum    codeb1 drn1   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 1.5 uA
-xs2     sum    codeb2 drn2   vdd    sky130_fd_pr__pfet_01v8     w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84  ps=1.84  $ 3 uA
-xs3     sum    codeb3 drn3   vdd    sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ 6 uA, source 1.0 V at slow
-xs4     sum    codeb4 drn4   vdd    sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62  ps=5.62  $ 12 uA, source 1.0 V at slow
+xs0     sum    codeb0 drn0   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 0.91 uA
+xs1     sum    codeb1 drn1   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 1.8 uA
+xs2     sum    codeb2 drn2   vdd    sky130_fd_pr__pfet_01v8     w=0.63 l=0.15 ad=0.183 as=0.183 pd=1.84  ps=1.84  $ 3.6 uA
+xs3     sum    codeb3 drn3   vdd    sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ 7.3 uA
+xs4     sum    codeb4 drn4   vdd    sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62  ps=5.62  $ 15 uA
 
 * ---- ramp steering -----------------------------------------------------------
-* The two steering switches match, so sum sits at the same voltage whichever
-* way the current goes and nothing is shared with the ramp when en rises.
+* Standard Vt and long, so sum sits near 1 V and the switch to the ramp stays
+* saturated up to the trip threshold. The two switches match, so sum sits at the
+* same voltage whichever way the current goes.
 xeinn   enb    en     vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ drives one small gate
 xeinp   enb    en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ drives one small gate
-xon     iout   enb    sum    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.183 as=0.183 pd=1.84  ps=1.84  $ 31 uA at most, small gate kick on the ramp
-xoff    vss    en     sum    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.35 ad=0.183 as=0.183 pd=1.84  ps=1.84  $ matches xon
+xon     iout   enb    sum    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 52 uA at most
+xoff    vss    en     sum    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ matches xon
 
 * ---- wire loads --------------------------------------------------------------
-cwpbias pbias  vss    6f   $ wire load, remove when drawn
-cwsum   sum    vss    3f   $ wire load, remove when drawn
+cwpbias pbias  vss    8f   $ wire load, remove when drawn
+cwsum   sum    vss    4f   $ wire load, remove when drawn
+cwpdk   pdk    vss    0.3f $ wire load, remove when drawn
+cwcaldb caldb  vss    0.3f $ wire load, remove when drawn
 cwdrn0  drn0   vss    0.5f $ wire load, remove when drawn
 cwdrn1  drn1   vss    0.5f $ wire load, remove when drawn
 cwdrn2  drn2   vss    1f   $ wire load, remove when drawn

@@ -3,7 +3,7 @@
 # window_tables.py    Detector window and comparator decision time tables
 # ==============================================================================
 """Write tools/tables/window_CORNER.csv, tools/tables/window_decision_CORNER.csv
-and tools/tables/window_summary.csv.
+and tools/tables/window_summary.csv from the race of detector and comparator.
 
 Run from the repository root with PDK_ROOT set:  python3 tools/window_tables.py
 """
@@ -23,18 +23,13 @@ CORNERS = {
     "fast": {"process": "ff", "rescap": "low",     "params": "low",  "vdd": 1.98, "temp": 125},
 }
 
-LSB_V        = 2.4 / 1024
+LSB_V        = 2.1e-3          # one LSB at the comparator, after the DAC attenuation
 VCM_V        = 0.6
 TOP_PLATE_PF = 1.6
 INPUTS_LSB   = [8, 4, 2, 1, 0.5, 0.25, 0.1]
-FLAG_LOAD_FF = 8
 CODES        = range(32)
-BASE_UNITS   = 10
-PERIOD_NS    = 12.5
-CLOCK_NS     = 4.0
-
-# Calibration cases: residue at the comparator and current ratio K
-CASES = [(4, 4 / 3), (2, 4 / 3)]
+BASE_UNITS   = 26
+RESIDUE_LSB  = 4
 
 ROOT      = Path(__file__).resolve().parent.parent
 TABLES    = ROOT / "tools" / "tables"
@@ -103,94 +98,76 @@ def results(text, key, count):
     return [found[index] for index in range(count)]
 
 
-# ---- comparator decision time ---------------------------------------------------
-def decision_sweep(corner, workdir):
+# ---- race sweep --------------------------------------------------------------------
+def race_deck(corner):
+    # The comparator drives the detector's xp and xn. The detector's flag input
+    # is held low, so its ramp trips at every code; a second detector loads the
+    # flag as in the channel.
     vdd = CORNERS[corner]["vdd"]
-    deck = [f"comparator decision time {corner}"] + header(corner)
-    deck += [f"vdd vdd 0 {vdd}",
-             f"vclk clks 0 pulse(0 {vdd} 2n 0.5n 0.5n 4n 20n)",
-             "rclk clks clkin 50"]
-
-    # Each input sits on a top-plate capacitance fed through 10 kOhm, so
-    # kickback moves it as it moves the DAC.
-    for index, lsb in enumerate(INPUTS_LSB):
-        half = lsb * LSB_V / 2
-        deck += [f"vp{index} srcp{index} 0 {VCM_V + half:.6f}",
-                 f"vn{index} srcn{index} 0 {VCM_V - half:.6f}",
-                 f"rp{index} srcp{index} inp{index} 10k",
-                 f"rn{index} srcn{index} inn{index} 10k",
-                 f"cp{index} inp{index} 0 {TOP_PLATE_PF}p",
-                 f"cn{index} inn{index} 0 {TOP_PLATE_PF}p",
-                 f"xb{index} clkin 0 0 vdd vdd clk{index} sky130_fd_sc_hd__buf_4",
-                 f"xc{index} inp{index} inn{index} clk{index} outp{index} outn{index} "
-                 f"flag{index} vdd 0 comparator",
-                 f"xlp{index} outp{index} 0 0 vdd vdd lp{index} sky130_fd_sc_hd__inv_1",
-                 f"xln{index} outn{index} 0 0 vdd vdd ln{index} sky130_fd_sc_hd__inv_1",
-                 f"xlm{index} outn{index} 0 0 vdd vdd lm{index} sky130_fd_sc_hd__inv_1",
-                 f"cf{index} flag{index} 0 {FLAG_LOAD_FF}f"]
-    deck += [".control", "set num_threads=1", "tran 2p 6n", f"let half = {vdd / 2}"]
-    for index in range(len(INPUTS_LSB)):
-        deck += [f"meas tran td{index} trig v(clk{index}) val=half rise=1 "
-                 f"targ v(flag{index}) val=half rise=1",
-                 f"echo decision {index} $&td{index}"]
-    deck += [".endc", ".end"]
-    text = run_ngspice(deck, workdir, f"decision_{corner}")
-    return np.array(results(text, "decision", len(INPUTS_LSB))) * 1e9
-
-
-# ---- detector window against code -------------------------------------------------
-def window_sweep(corner, workdir):
-    # Each code gets its own operating point and one decision, so the bias
-    # mirror has settled from the code change, as it has in a conversion.
-    vdd = CORNERS[corner]["vdd"]
-    deck = [f"detector window against code {corner}"] + header(corner)
+    deck = [f"race of trip and flag {corner}"] + header(corner)
     deck += [f"vdd vdd 0 {vdd}",
              "ibias vdd ibias 10u",
              "ribias vdd ibias 10meg",
-             f"vclk clks 0 pulse(0 {vdd} 4n 0.5n 0.5n {CLOCK_NS}n {PERIOD_NS}n)",
-             f"vclr clrs 0 pulse({vdd} 0 1n 0.5n 0.5n {PERIOD_NS - 3}n {PERIOD_NS}n)",
+             f"vclk clks 0 pulse(0 {vdd} 1n 0.2n 0.2n 3n 12.5n)",
              "rclk clks clkin 50",
-             "rclr clrs clrin 50",
              "xbclk clkin 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4",
-             "xbclr clrin 0 0 vdd vdd clr sky130_fd_sc_hd__buf_2",
-             "cclk clk 0 10f",
-             "vflag flag 0 0",
-             "vmoff meta_off 0 0"]
+             "vclr clr 0 0",
+             "vlow low 0 0",
+             f"vinp srcp 0 dc {VCM_V}",
+             f"vinn srcn 0 dc {VCM_V}",
+             "rinp srcp inp 100",
+             "rinn srcn inn 100",
+             f"cinp inp 0 {TOP_PLATE_PF}p",
+             f"cinn inn 0 {TOP_PLATE_PF}p",
+             "vcal cal_done 0 0"]
     for bit in range(5):
         deck += [f"vcode{bit} cs{bit} 0 dc 0",
                  f"xbc{bit} cs{bit} 0 0 vdd vdd code{bit} sky130_fd_sc_hd__buf_1"]
-    deck += ["xdet ramp clk flag clr meta_off en valid meta vdd 0 detector",
-             "xdac ibias code0 code1 code2 code3 code4 en ramp vdd 0 ramp_dac",
-             "xlv1 valid 0 0 vdd vdd lv1 sky130_fd_sc_hd__inv_1",
-             "xlv2 valid 0 0 vdd vdd lv2 sky130_fd_sc_hd__inv_1",
-             "xlm1 meta 0 0 vdd vdd lm1 sky130_fd_sc_hd__inv_1",
-             "xlm2 meta 0 0 vdd vdd lm2 sky130_fd_sc_hd__inv_1",
-             "xlm3 meta 0 0 vdd vdd lm3 sky130_fd_sc_hd__inv_1",
-             "cvalid valid 0 3f",
-             "cmeta meta 0 3f",
+    deck += ["xcmp inp inn clk outp outn flag xp xn vdd 0 comparator",
+             "xdet xp xn clk low clr low ramp en valid meta vdd 0 detector",
+             "xdac ibias code0 code1 code2 code3 code4 cal_done en ramp vdd 0 ramp_dac",
+             "xflagld 0 0 clk flag clr low rampld enld validld metald vdd 0 detector",
+             "xoutp outp 0 0 vdd vdd outpld sky130_fd_sc_hd__inv_1",
+             "xoutn outn 0 0 vdd vdd outnld sky130_fd_sc_hd__inv_1",
+             "cwflag flag 0 4f",
              ".control", "set num_threads=1",
-             "save v(clk) v(xdet.trip) v(meta)",
+             "save clk flag xdet.trip",
              f"let half = {vdd / 2}"]
-    for code in CODES:
-        for bit in range(5):
-            deck.append(f"alter vcode{bit} dc = {vdd if (code >> bit) & 1 else 0}")
-        deck += [f"tran 5p {PERIOD_NS - 4}n",
-                 "meas tran tc trig v(clk) val=half rise=1 targ v(xdet.trip) val=half rise=1",
-                 "meas tran tw trig v(clk) val=half rise=1 targ v(meta) val=half rise=1",
-                 f"echo crossing {code} $&tc",
-                 f"echo window {code} $&tw",
+    for index, lsb in enumerate(INPUTS_LSB):
+        half = lsb * LSB_V / 2
+        deck += [f"alter vinp dc = {VCM_V + half:.7f}",
+                 f"alter vinn dc = {VCM_V - half:.7f}",
+                 "tran 2p 3.2n",
+                 "meas tran tf trig v(clk) val=half rise=1 targ v(flag) val=half rise=1",
+                 f"echo decision {index} $&tf",
                  "destroy all"]
+    for scaled in (0, 1):
+        deck.append(f"alter vcal dc = {vdd * scaled}")
+        for code in CODES:
+            for bit in range(5):
+                deck.append(f"alter vcode{bit} dc = {vdd if (code >> bit) & 1 else 0}")
+            deck += ["tran 2p 3.2n",
+                     "meas tran tt trig v(clk) val=half rise=1 targ v(xdet.trip) val=half rise=1",
+                     f"echo trip{scaled} {code} $&tt",
+                     "destroy all"]
     deck += [".endc", ".end"]
-    text = run_ngspice(deck, workdir, f"window_{corner}")
-    crossing = np.array(results(text, "crossing", len(CODES))) * 1e9
-    window = np.array(results(text, "window", len(CODES))) * 1e9
-    return crossing, window
+    return deck
+
+
+def race_sweep(corner, workdir):
+    text = run_ngspice(race_deck(corner), workdir, f"race_{corner}")
+    decision = np.array(results(text, "decision", len(INPUTS_LSB))) * 1e9
+    trip = np.array(results(text, "trip0", len(CODES))) * 1e9
+    scaled = np.array(results(text, "trip1", len(CODES))) * 1e9
+    return decision, trip, scaled
 
 
 # ---- calibration estimate -------------------------------------------------------------
-def decision_at(decision, inputs):
-    # Decision time is taken as linear in ln(input) between measured points
-    return np.interp(np.log(inputs), np.log(np.array(INPUTS_LSB))[::-1], decision[::-1])
+def tau_fit(decision):
+    # Least-squares slope of decision time against ln(1 / x), 0.1 to 2 LSB
+    inputs = np.array(INPUTS_LSB)
+    keep = inputs <= 2
+    return -np.polyfit(np.log(inputs[keep]), decision[keep], 1)[0]
 
 
 def input_at(decision, time):
@@ -198,43 +175,39 @@ def input_at(decision, time):
     return float(np.exp(np.interp(time, decision[order], np.log(np.array(INPUTS_LSB))[order])))
 
 
-def local_tau(decision, input_lsb):
-    # Slope of decision time against ln(input) on the bracketing pair
-    logs = np.log(np.array(INPUTS_LSB))
-    upper = int(np.clip(np.searchsorted(-logs, -np.log(input_lsb)), 1, len(logs) - 1))
-    return (decision[upper] - decision[upper - 1]) / (logs[upper - 1] - logs[upper])
-
-
-def calibrate(decision, crossing, residue, ratio):
-    # The search trips at the lowest code whose crossing precedes the flag
-    target = decision_at(decision, residue)
-    tripping = [code for code in CODES if crossing[code] < target]
-    trip = tripping[0] if tripping else None
-    if trip is None or trip == 0:
+def calibrate(decision, trip, scaled):
+    # The search ends on the lowest code whose trip precedes the flag at the
+    # residue; the code then stays and the ratio K comes from cal_done.
+    target = float(np.interp(np.log(RESIDUE_LSB), np.log(np.array(INPUTS_LSB))[::-1], decision[::-1]))
+    tripping = [code for code in CODES if trip[code] < target]
+    if not tripping or tripping[0] == 0:
         return None
-    scaled = int(round((BASE_UNITS + trip) / ratio)) - BASE_UNITS
-    scaled = int(np.clip(scaled, 0, len(CODES) - 1))
-    threshold = input_at(decision, crossing[scaled])
-    tau = local_tau(decision, min(max(threshold, INPUTS_LSB[-1]), INPUTS_LSB[0]))
-    step = crossing[scaled - 1] - crossing[scaled] if scaled > 0 else float("nan")
-    return trip, scaled, crossing[scaled], threshold, step * 1e3, tau * 1e3
+    code = tripping[0]
+    units = BASE_UNITS + np.array(CODES)
+    slope, intercept = np.polyfit(1 / units, trip, 1)
+    slope_k = np.polyfit(1 / units, scaled, 1)[0]
+    tau = tau_fit(decision)
+    s_r = target - intercept
+    threshold = input_at(decision, scaled[code])
+    step = scaled[code - 1] - scaled[code]
+    return code, s_r / tau, slope_k / slope, threshold, step * 1e3, tau * 1e3
 
 
 # ---- tables --------------------------------------------------------------------------------
-def write_tables(corner, decision, crossing, window):
+def write_tables(corner, decision, trip, scaled):
     settings = CORNERS[corner]
     where = (f"{settings['process']} {settings['vdd']} V {settings['temp']} C, "
              f"res and cap {settings['rescap']}")
     with open(TABLES / f"window_{corner}.csv", "w") as handle:
-        handle.write(f"# generated by {GENERATOR}: one decision of detector and ramp_dac from "
-                     f"the operating point of each code 0 to 31, flag low, {where}\n")
-        handle.write("# units -, ns, ns; crossing is clk to the arbiter ramp input, window is clk to meta\n")
-        handle.write("code,crossing_ns,window_ns\n")
+        handle.write(f"# generated by {GENERATOR}: clk to trip of detector and ramp_dac driven by the "
+                     f"comparator, one decision from the operating point of each code, {where}\n")
+        handle.write("# units -, ns, ns; trip_scaled_ns is with cal_done high\n")
+        handle.write("code,trip_ns,trip_scaled_ns\n")
         for code in CODES:
-            handle.write(f"{code},{crossing[code]:.4f},{window[code]:.4f}\n")
+            handle.write(f"{code},{trip[code]:.4f},{scaled[code]:.4f}\n")
     with open(TABLES / f"window_decision_{corner}.csv", "w") as handle:
-        handle.write(f"# generated by {GENERATOR}: transient of comparator, clk to flag, inputs "
-                     f"on {TOP_PLATE_PF} pF through 10 kOhm, flag load {FLAG_LOAD_FF} fF, {where}\n")
+        handle.write(f"# generated by {GENERATOR}: clk to flag of the comparator, inputs on "
+                     f"{TOP_PLATE_PF} pF through 100 Ohm, flag loaded by a detector, {where}\n")
         handle.write("# units LSB, ns\n")
         handle.write("input_lsb,decision_ns\n")
         for lsb, time in zip(INPUTS_LSB, decision):
@@ -246,29 +219,26 @@ def main():
     summary = []
     with tempfile.TemporaryDirectory() as workdir:
         for corner in CORNERS:
-            decision = decision_sweep(corner, workdir)
-            crossing, window = window_sweep(corner, workdir)
-            write_tables(corner, decision, crossing, window)
-            if np.any(np.diff(crossing) >= 0):
-                sys.exit(f"window_tables.py: crossing is not monotonic in code at {corner}")
-            for residue, ratio in CASES:
-                summary.append((corner, residue, ratio, calibrate(decision, crossing, residue, ratio)))
+            decision, trip, scaled = race_sweep(corner, workdir)
+            write_tables(corner, decision, trip, scaled)
+            if np.any(np.diff(trip) >= 0) or np.any(np.diff(scaled) >= 0):
+                sys.exit(f"window_tables.py: trip time is not monotonic in code at {corner}")
+            summary.append((corner, calibrate(decision, trip, scaled)))
 
     with open(TABLES / "window_summary.csv", "w") as handle:
         handle.write(f"# generated by {GENERATOR}: calibration estimate from window_CORNER.csv "
-                     "and window_decision_CORNER.csv, offset-free, search tie at equal arrival\n")
-        handle.write("# units -, LSB, -, -, -, ns, LSB, ps, ps, -\n")
-        handle.write("corner,residue_lsb,ratio,trip_code,scaled_code,crossing_ns,"
-                     "threshold_lsb,step_ps,tau_ps,step_tau\n")
-        for corner, residue, ratio, result in summary:
+                     f"and window_decision_CORNER.csv, residue {RESIDUE_LSB} LSB, offset-free\n")
+        handle.write("# units -, -, -, -, LSB, ps, ps, -\n")
+        handle.write("corner,trip_code,sr_tau,ratio_k,threshold_lsb,step_ps,tau_ps,step_tau\n")
+        for corner, result in summary:
             if result is None:
-                handle.write(f"{corner},{residue:g},{ratio:.4f},,,,,,,\n")
-                print(f"{corner:5s} r={residue:g} LSB: search leaves the code range")
+                handle.write(f"{corner},,,,,,,\n")
+                print(f"{corner:5s}: search leaves the code range")
                 continue
-            trip, scaled, cross, threshold, step, tau = result
-            handle.write(f"{corner},{residue:g},{ratio:.4f},{trip},{scaled},{cross:.4f},"
-                         f"{threshold:.3f},{step:.1f},{tau:.1f},{step / tau:.2f}\n")
-            print(f"{corner:5s} r={residue:g} LSB K={ratio:.3f}: trip {trip:2d}, scaled {scaled:2d}, "
+            code, sr_tau, ratio, threshold, step, tau = result
+            handle.write(f"{corner},{code},{sr_tau:.2f},{ratio:.3f},{threshold:.3f},{step:.1f},"
+                         f"{tau:.1f},{step / tau:.2f}\n")
+            print(f"{corner:5s}: trip code {code:2d}, S_r/tau {sr_tau:.2f}, K {ratio:.3f}, "
                   f"threshold {threshold:.2f} LSB, step {step:.1f} ps = {step / tau:.2f} tau")
 
 
