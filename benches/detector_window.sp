@@ -79,7 +79,7 @@ set num_threads=1
 save clk flag ramp xp xn xcmp.latp xcmp.latn xdet.setr xdet.trip xdet.startb i(vdut)
 let half  = vddc/2
 let lsbv  = 2.1m
-let nbase = 26
+let nbase = 20
 * nbase is the base current of ramp_dac in units
 
 * ---- comparator side: clk to flag against input -------------------------------------

@@ -27,9 +27,10 @@ xpks    pbias  caldb  pdk    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad
 xcdn    caldb  cal_done vss  vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
 xcdp    caldb  cal_done vdd  vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static
 
-* ---- base current, 26 units --------------------------------------------------
-* The base carries most of the smallest trip current, found at the slow corner,
-* and the code spans the corners and mismatch in steps of 2 to 3%. Units are
+* ---- base current, 20 units --------------------------------------------------
+* The base stays below the smallest trip current, found at the slow corner,
+* and the code spans the corners and mismatch in steps of 2 to 4%. With 26
+* units the slow search ended at code 0. Units are
 * lvt for drain headroom at 1.62 V, and only their drains are switched, so
 * pbias sees no gate charge when the code changes.
 xb0     sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
@@ -52,12 +53,6 @@ xb16    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad
 xb17    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
 xb18    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
 xb19    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
-xb20    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
-xb21    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
-xb22    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
-xb23    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
-xb24    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
-xb25    sum    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
 
 * ---- bit 0, 1 unit -----------------------------------------------------------
 xu0a    drn0   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ unit
@@ -126,7 +121,7 @@ xs4     sum    codeb4 drn4   vdd    sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad
 * same voltage whichever way the current goes.
 xeinn   enb    en     vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ drives one small gate
 xeinp   enb    en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ drives one small gate
-xon     iout   enb    sum    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 52 uA at most
+xon     iout   enb    sum    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 46 uA at most
 xoff    vss    en     sum    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ matches xon
 
 * ---- wire loads --------------------------------------------------------------

@@ -28,7 +28,7 @@ VCM_V        = 0.6
 TOP_PLATE_PF = 1.6
 INPUTS_LSB   = [8, 4, 2, 1, 0.5, 0.25, 0.1]
 CODES        = range(32)
-BASE_UNITS   = 26
+BASE_UNITS   = 20
 RESIDUE_LSB  = 4
 
 ROOT      = Path(__file__).resolve().parent.parent
