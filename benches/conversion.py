@@ -13,7 +13,7 @@ from measure.search import code_errors  # noqa: E402
 TRIP_SPAN = 3.0
 TRIP_STEPS = 7              # 0.05 LSB bracket
 WIDTH_SPAN = (0.05, 2.0)    # transitions 510/511 and 512/513 from the trip point
-WIDTH_STEPS = 5             # 0.06 LSB bracket
+WIDTH_STEPS = 4             # 0.12 LSB bracket, against limits 1 LSB apart
 NEAR = 0.05                 # from the MSB and from the 512/513 transition
 EDGE = (0.15, 0.3)          # either side of the trip point, around the detector's threshold
 

@@ -16,8 +16,8 @@ from measure.search import window_limits  # noqa: E402
 TRIP_SPAN = 3.0
 TRIP_STEPS = 7
 CODE = 641
-TRANSITION_SPAN = (127.5, 130.5)   # from the trip point, ideal 129
-TRANSITION_STEPS = 7               # 0.02 LSB bracket
+TRANSITION_SPAN = (128.25, 129.75) # from the trip point, ideal 129
+TRANSITION_STEPS = 6               # 0.02 LSB bracket
 LAST_SPAN = 0.55
 LAST_STEPS = 5                     # 0.02 LSB bracket
 

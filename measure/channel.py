@@ -178,9 +178,13 @@ class Channel:
         its outcome says nothing of the decision probed.
         """
         self.set_meta_off(False)
+        outcome = {}
 
+        # Both searches probe the centre, which is converted once.
         def fires(x):
-            ended = self.convert(x).meta_decision
+            if x not in outcome:
+                outcome[x] = self.convert(x).meta_decision
+            ended = outcome[x]
             if ended not in (-1, decision):
                 raise SearchError(f"decision {ended} ended the conversion at {x:.4f} LSB, "
                                   f"not decision {decision}")
