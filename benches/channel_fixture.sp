@@ -52,9 +52,9 @@ xloadcd  cal_done  0 0 vdd vdd loadcal    sky130_fd_sc_hd__inv_1
 xloadce  cal_error 0 0 vdd vdd loaderror  sky130_fd_sc_hd__inv_1
 
 * ---- converting state at power-up -----------------------------------------------------------
-* conv and the first two decision flip-flops start set with the comparator
+* conv and the latches of the first two bits start set with the comparator
 * clock low, the state in which a channel without reset would hang.
 .ic v(xadc.xseq.xconv.a_1283_21)=0 v(xadc.xseq.xconv.a_1108_47)={vdd}
-+   v(xadc.xseq.xt9.a_1283_21)=0   v(xadc.xseq.xt9.a_1108_47)={vdd}
-+   v(xadc.xseq.xt8.a_1283_21)=0   v(xadc.xseq.xt8.a_1108_47)={vdd}
++   v(d9)={vdd}       v(xadc.xseq.d9_bar)=0
++   v(xadc.n8)={vdd}  v(xadc.xseq.n8_bar)=0
 +   v(xadc.clkc)=0
