@@ -75,6 +75,9 @@ xparity  phase step clear_n vss vss vdd vdd parity parity_n  sky130_fd_sc_hd__dl
 * ---- set strobes ----------------------------------------------------------------------------
 * d = 1 when vinp > vinn, which the comparator reports on outn and holds
 * until its next decision. mset forces up into the bit being resolved.
+* When mset falls, data_n rises before step falls and pulses a down strobe.
+* The pulse is harmless, because the bit of that parity is already decided
+* and the next one is not yet enabled.
 xdatan   outn mset vss vss vdd vdd data_n                sky130_fd_sc_hd__nor2_1
 xdatap   data_n vss vss vdd vdd data_p                   sky130_fd_sc_hd__inv_1
 xupeven  step parity_n data_p vss vss vdd vdd up_even    sky130_fd_sc_hd__and3_1
