@@ -234,3 +234,95 @@ so all twenty cases had the same pair of results. The variables are now
 declared outside the loop. The bench still ends with no failures, and a
 second planted fault (the -r trial set up from the +r search) gives 20
 failures, the planted clamp fault 3.
+
+1.23 Time step held by the co-simulated logic
+---------------------------------------------
+
+ngspice lowers trtol from 7 to 1 whenever an XSPICE instance is in the
+circuit (it prints "Reducing trtol to 1 for xspice 'A' devices"), and
+`set xtrtol=N` overrides it. That is the whole cause of the short steps seen
+with the calibration logic in the netlist. The sine deck at tt, run to 0.6 us
+with cal_done held high and the code held at 9, took these accepted time
+points in its three conversion periods (ngspice -b, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Time points a period
+     - Newton iterations
+   * - logic outputs from constant sources, no XSPICE (trtol 7)
+     - 469, 464, 367
+     - 15787
+   * - d_cosim and bridges present, outputs unused (trtol 1)
+     - 1576, 1443, 1580
+     - 39205
+   * - one adc_bridge alone (trtol 1)
+     - 1583, 1590, 1578
+     - 39872
+   * - d_cosim present, `set xtrtol=7`
+     - 363, 453, 461
+     - 15645
+
+trtol 7 is not accurate enough for this channel. With it the 16-sample sine
+at tt came out 20.0 LSB from ideal (0.553 LSB at trtol 1), and the
+calibration trials tripped the detector even at code 0. trtol 3 gave the
+same calibration trials and sine codes within one step of trtol 1, but moved
+the first-decision thresholds of the calibration bench from 0.67 to 0.52 and
+0.20 LSB. Every channel deck therefore sets `xtrtol=1` explicitly, the
+accuracy that the first cut had by accident, and the cost of a conversion
+has to come down elsewhere (sequencer, searches). The 460 time points a
+period of the deck without XSPICE are the default tolerance, not a cheaper
+way to the same result.
+
+1.24 Command benches read their netlist without hsa compatibility
+-----------------------------------------------------------------
+
+The Python bench controllers sent `set ngbehavior=hsa` after sourcing the
+deck, so the netlist was read with no compatibility mode, while the batch
+decks get the setting from signoff's .spiceinit before parsing. The settings
+now go to libngspice before `source`. Every figure of the first cut's
+calibration, conversion and last-decision benches was made so, and the
+calibrated code at tt moved from 9 to 8 when it was mended (first-cut
+circuits).
+
+1.25 Supply step source
+-----------------------
+
+The drift bench first stepped the supply through a second source in series
+with vsupply. Over the first 400 ns of the sine deck at tt that took 42729
+Newton iterations for 1706 time points, against 5606 and 909 without it. The
+supply is now stepped by altering vsupply's own pulse.
+
+1.26 First decision slower than the later ones
+----------------------------------------------
+
+The comparator's tail floated in reset and sank through the input pair, to
+0.64 V after a 100 ns reset against 0.94 V after 1 ns at tt, so the first
+decision of a conversion, and every calibration trial, was 1.1 to 1.9 tau
+slower than the later decisions (comparator_decision, 1 LSB). A clamp now
+pulls the tail to vss in reset, and the pair's well moved from the tail to
+vdd. With the well left on the tail the clamp cost 0.19 ns at tt, because
+the tail then had to charge the well at every decision. The difference is
+now below 0.03 tau at every corner. A first version of the bench let the
+latch flip after the long reset but not after the short one, which added
+5 ps at slow; an untimed decision now gives both timed decisions the same
+previous outcome.
+
+1.27 Comparator slower once drawn
+---------------------------------
+
+The first drawing of the comparator put 14 fF on each latch node and 30 fF
+on xp and xn, against 1.5 to 2 fF in the schematic's wire loads, and the
+1 LSB decision at slow took 1.618 ns against the 1.5 ns limit (1.263 ns on
+the schematic). Removing all wiring from the extracted netlist gave
+1.240 ns, and a reroute alone could not reach the limit. The latch PMOS went
+from W 12 L 0.5 to W 16 L 0.35 and the tail from W 8 to W 10, and the latch
+was redrawn with short straps: 1.191 ns at slow, extracted. Full-height
+met1 on the latch columns had coupled each drain to its source and gate, and
+0.13 fF more rail load on latn than on latp gave -0.56 mV of offset at fast
+with two sign errors, mended by the track order. The first drawing also
+read nf 2 as two fingers a half of the quad (LVS found twice the width), put
+mcons 0.18 um apart on joined 0.15 um devices, and left nsdm gaps under
+0.38 um at the well taps. Its extracted offset was 2.37 mV sigma over ten
+samples at tt, above 1 LSB; the redrawn comparator gives 1.92 mV.
