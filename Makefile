@@ -31,14 +31,14 @@ build/rtl/calibration.so: $(RTL)
 
 # ---- layout of the core ------------------------------------------------------------
 # Each script writes build/layout/BLOCK.gds and refreshes its picture in layout/.
-CORE := $(wildcard layout/comparator.py layout/detector.py layout/ramp_dac.py)
+CORE := layout/comparator.py layout/detector.py layout/ramp_dac.py
 
 layout: deps
 	@mkdir -p build/layout
 	for script in $(CORE); do $(PYTHON) $$script || exit 1; done
 
 # ---- simulation ------------------------------------------------------------------
-sine: deps rtl
+sine: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) sine --corner tt
 
 # ---- checks ----------------------------------------------------------------------
@@ -47,8 +47,11 @@ test: deps rtl pytest signoff pending
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+signoff: rtl layout
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run signoff/core.toml || status=1; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
