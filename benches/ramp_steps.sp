@@ -1,10 +1,13 @@
-ramp_steps: ramp DAC current into the detector ramp at every code
+ramp_steps: ramp DAC current into a copy of the detector ramp node at every code
 * ==============================================================================
 * ramp_steps.sp    Ramp DAC code steps, current into the ramp node
 * ==============================================================================
-* The DAC charges the ramp node of a real detector, whose start comes from an
-* integration edge on xp and xn. vsense reads the current, averaged while the
-* ramp rises from 0.2 to 0.8 V. One unit is the mean step over codes 0 to 31.
+* The DAC charges a copy of the detector's ramp node: its reset switch and the
+* 10 fF that the schematic detector's ramp rise gives at tt. The DAC is then
+* the only block in the bench, so the row follows its layout alone. en stays
+* high, as it does in the detector from reset to the trip, and the reset opens
+* 1.2 ns in. vsense reads the current, averaged while the ramp rises from 0.2 to
+* 0.8 V. One unit is the mean step over codes 0 to 31.
 
 * ---- supplies --------------------------------------------------------------------
 vsup    vdd    0      {vdd}
@@ -13,41 +16,35 @@ vsup    vdd    0      {vdd}
 ibias   vdd    ibias  10u
 ribias  vdd    ibias  10meg
 
-* ---- clock and integration edge ---------------------------------------------------
-* xp and xn rise as the comparator's integration nodes do, 0.1 ns after clk.
-vclk    clksrc 0      pulse(0 {vdd} 1n 0.2n 0.2n 3n 12.5n)
-rclk    clksrc clkin  50
-xclkbuf clkin  0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
-vint    ints   0      pulse(0 1.5 1.2n 0.4n 0.2n 2.8n 12.5n)
-rintp   ints   xp     200
-rintn   ints   xn     200
-cintp   xp     0      50f
-cintn   xn     0      50f
-
-* ---- ramp code and window ratio -----------------------------------------------------
+* ---- ramp code, window ratio and enable ----------------------------------------------
 vcode0  cs0    0      0
 vcode1  cs1    0      0
 vcode2  cs2    0      0
 vcode3  cs3    0      0
 vcode4  cs4    0      0
 vcal    cals   0      0
+ven     ens    0      {vdd}
 xbc0    cs0    0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
 xbc1    cs1    0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
 xbc2    cs2    0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
 xbc3    cs3    0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
 xbc4    cs4    0 0 vdd vdd code4 sky130_fd_sc_hd__buf_1
 xbcal   cals   0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_1
+xben    ens    0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 
-* ---- ramp DAC into the detector -----------------------------------------------------
-vlow    low    0      0
-vclr    clr    0      0
+* ---- ramp node -----------------------------------------------------------------------
+vrst    rsts   0      pulse({vdd} 0 1.2n 0.1n 0.1n 20n 40n)
+xbrst   rsts   0 0 vdd vdd rst sky130_fd_sc_hd__buf_1
+xrst    ramp   rst    0      0      sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+cramp   ramp   0      10f
+
+* ---- ramp DAC ------------------------------------------------------------------------
 xdac    ibias code0 code1 code2 code3 code4 cal_done en iout vdd 0 ramp_dac
 vsense  iout   ramp   0
-xdet    xp xn clk low clr low ramp en valid meta vdd 0 detector
 
 .control
 set num_threads=1
-save clk ramp i(vsense)
+save vdd ramp i(vsense)
 let vddc = 0
 let ncode = 32
 let current = vector(ncode)
@@ -61,8 +58,8 @@ while pass < 2
     alter vcode2 dc = vddc*(floor(code/4) - 2*floor(code/8))
     alter vcode3 dc = vddc*(floor(code/8) - 2*floor(code/16))
     alter vcode4 dc = vddc*floor(code/16)
-    tran 2p 3.5n
-    meas tran vtop find v(clk) at=3.4n
+    tran 2p 3n
+    meas tran vtop find v(vdd) at=1n
     meas tran tlow  when v(ramp)=0.2 rise=1
     meas tran thigh when v(ramp)=0.8 rise=1
     meas tran iramp avg i(vsense) from=tlow to=thigh

@@ -124,20 +124,4 @@ xeinp   enb    en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad
 xon     iout   enb    sum    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 46 uA at most
 xoff    vss    en     sum    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ matches xon
 
-* ---- wire loads --------------------------------------------------------------
-cwpbias pbias  vss    8f   $ wire load, remove when drawn
-cwsum   sum    vss    4f   $ wire load, remove when drawn
-cwpdk   pdk    vss    0.3f $ wire load, remove when drawn
-cwcaldb caldb  vss    0.3f $ wire load, remove when drawn
-cwdrn0  drn0   vss    0.5f $ wire load, remove when drawn
-cwdrn1  drn1   vss    0.5f $ wire load, remove when drawn
-cwdrn2  drn2   vss    1f   $ wire load, remove when drawn
-cwdrn3  drn3   vss    1.5f $ wire load, remove when drawn
-cwdrn4  drn4   vss    2f   $ wire load, remove when drawn
-cwcodb0 codeb0 vss    0.5f $ wire load, remove when drawn
-cwcodb1 codeb1 vss    0.5f $ wire load, remove when drawn
-cwcodb2 codeb2 vss    0.5f $ wire load, remove when drawn
-cwcodb3 codeb3 vss    0.5f $ wire load, remove when drawn
-cwcodb4 codeb4 vss    0.5f $ wire load, remove when drawn
-cwenb   enb    vss    0.5f $ wire load, remove when drawn
 .ends ramp_dac
