@@ -42,7 +42,7 @@ EDGE = ARRAY_WIDTH + SIDE_GAP + TAP_WIDTH             # outer edge of the right-
 # ---- periphery (um) ----------------------------------------------------------------------
 P_BOTTOM = -(DIFF_RISE + 4.0)           # under rail 0, room for the 4 um steering pair
 INVERTER_X = 0.2
-INVERTER_PITCH = 1.8
+INVERTER_PITCH = 1.5
 SWITCH_PITCH = 1.6
 SUM_LEVEL = 0.21        # sum strap and inverter outputs, above P_BOTTOM
 JOG_LEVEL = 0.75        # trunk landings on the switch drains, above P_BOTTOM
@@ -143,17 +143,21 @@ def positions():
 
     The steering pair stands at the right-hand edge, so that iout leaves the
     cell with the least wire: every femtofarad there is 10% of the ramp node.
+    The switches sit near the middle, which keeps the drain straps short and
+    the array rows at four tracks. A selected bit's drain wiring loads sum, and
+    the charge it takes as sum follows the ramp grows with the code, which
+    bends the steps at slow.
     """
     at = {}
     for k in range(7):
         at[f"inv{k}"] = INVERTER_X + k * INVERTER_PITCH
-    at["xon"] = EDGE - 0.3 - 1.9
+    at["xpks"] = at["inv6"] + 2.8
     for k in range(5):
-        at[f"xs{k}"] = at["xon"] - 2.4 - (4 - k) * SWITCH_PITCH
-    at["xpks"] = at["xs0"] - 2.6
+        at[f"xs{k}"] = at["xpks"] + 2.6 + k * SWITCH_PITCH
+    at["xon"] = EDGE - 0.3 - 1.9
     at["xnm"] = at["xpks"] - 0.25
     at["xnd"] = at["xpks"] + 3.25
-    trunk = {"pdk": at["xpks"] - 0.45, "pbias": at["xpks"] + 1.2, "sum": at["xs4"] + 1.55}
+    trunk = {"pdk": at["xpks"] - 0.45, "pbias": at["xpks"] + 1.2, "sum": at["xs4"] + 1.0}
     for k in range(5):
         trunk[f"drn{k}"] = at[f"xs{k}"] - 0.45
     return at, trunk
@@ -282,11 +286,14 @@ def periphery(cell, at, trunk, left, right):
     # ---- NMOS row ----
     for k, inv in enumerate(inverters):
         inv.append(mos(cell, at[f"inv{k}"], n_top - 0.42, "n", 0.42, 0.15, 1, gate="top", implant=False))
-    xnm = mos(cell, at["xnm"], n_top - 2.295, "n", 2.295, 1, 2, gate="top", implant=False)
-    xnd = mos(cell, at["xnd"], n_top - 2.1, "n", 2.1, 1, 4, gate="top", implant=False)
+    # One finger each, as in the schematic. Fingers of 2.1 and 2.295 um moved
+    # the mirror ratio through the kit's width dependence and put 3% more
+    # current into the units, which took the slow step error from 0.23 to 0.28.
+    xnm = mos(cell, at["xnm"], n_top - 4.59, "n", 4.59, 1, 1, gate="top", implant=False)
+    xnd = mos(cell, at["xnd"], n_top - 8.4, "n", 8.4, 1, 1, gate="top", implant=False)
     n_boxes = [inv[1].diff for inv in inverters] + [xnm.diff, xnd.diff]
     implant(cell, NSDM, n_boxes, 0.125)
-    n_bottom = n_top - 2.295
+    n_bottom = n_top - 8.4
     y_vss = n_bottom - TAP_GAP - TAP_WIDTH / 2
     rail(cell, "p", left, right, y_vss)
     bottom = y_vss - TAP_WIDTH / 2 - 0.5
@@ -369,7 +376,7 @@ def periphery(cell, at, trunk, left, right):
         for k, xc in enumerate(device.columns):
             if k % 2 == 0:
                 vline(cell, MET1, xc, n_top - 0.3, y_vss)
-    hline(cell, MET1, xnm.gates[0][0], xnd.gates[-1][1], y_bias, 0.3)
+    hline(cell, MET1, xnm.gates[0][0], xnd.columns[-1] + STUB / 2, y_bias, 0.3)
     for xc in xnd.columns[1::2]:
         vline(cell, MET1, xc, n_top - 0.3, y_bias)
     x_mirror = xnm.columns[1]
