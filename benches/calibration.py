@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# calibration.py    Calibration time and detector thresholds
+# calibration.py    Calibration, first-decision thresholds and supply drift
 # ==============================================================================
+import os
 import sys
 from pathlib import Path
 
@@ -12,24 +13,49 @@ from measure.search import window_limits  # noqa: E402
 # ---- searches (LSB) -----------------------------------------------------------------
 TRIP_SPAN = 3.0          # trip point within +-3 LSB of zero input
 TRIP_STEPS = 7           # 0.05 LSB bracket
-WINDOW_SPAN = 2.0        # threshold within 2 LSB of the trip point
-WINDOW_STEPS = 6         # 0.03 LSB bracket
+WINDOW_SPAN = 1.5        # threshold within 1.5 LSB of the trip point
+WINDOW_STEPS = 5         # 0.05 LSB bracket
+
+# ---- supply drift -----------------------------------------------------------------------
+STEP = 0.1               # V, up from the bottom of the supply range, else down
+SETTLE = 2               # clock periods after the step
+
+
+def mismatch_on():
+    """True in a mismatch sample, whose models switch mismatch on."""
+    return "MC_MM_SWITCH=1" in Path(os.environ["SIGNOFF_HEADER"]).read_text()
+
+
+def first_decision(channel):
+    """Trip point and first-decision thresholds, with short conversions."""
+    trip = channel.msb_trip(TRIP_SPAN, TRIP_STEPS)
+    upper, lower = channel.thresholds(trip, WINDOW_SPAN, WINDOW_STEPS, decision=9)
+    return trip, upper, lower
 
 
 def main():
     channel = Channel("calibration")
+    drift = None
     try:
         channel.start()
         time_us, error, code = channel.calibration()
         print(f"calibration: {time_us:.4f} us, cal_error {int(error)}, code {code}", file=sys.stderr)
+        trip, upper, lower = first_decision(channel)
 
-        # Only the first decision is needed, so every conversion is cut short.
-        trip = channel.msb_trip(TRIP_SPAN, TRIP_STEPS)
-        upper, lower = channel.thresholds(trip, WINDOW_SPAN, WINDOW_STEPS, decision=9)
-        low, high = window_limits(upper, lower)
+        # The supply step runs at the corners only: the mismatch samples need
+        # the thresholds at the calibration's own supply, and CI time is short.
+        if not mismatch_on():
+            delta = STEP if channel.vdd < 1.7 else -STEP
+            channel.step_supply(delta)
+            channel.set_short(True)
+            channel.set_meta_off(True)
+            for _ in range(SETTLE):
+                channel.convert(0.0)
+            drift = (delta,) + first_decision(channel)
     finally:
         channel.close()
 
+    low, high = window_limits(upper, lower)
     print(f"time_us = {time_us:.4f}")
     print(f"cal_error = {int(error)}")
     print(f"ramp_code = {code}")
@@ -38,6 +64,15 @@ def main():
     print(f"lower_lsb = {lower:.4f}")
     print(f"threshold_low_lsb = {low:.4f}")
     print(f"threshold_high_lsb = {high:.4f}")
+    if drift:
+        delta, trip, upper, lower = drift
+        low, high = window_limits(upper, lower)
+        print(f"drift_step_v = {delta:.2f}")
+        print(f"drift_trip_lsb = {trip:.4f}")
+        print(f"drift_upper_lsb = {upper:.4f}")
+        print(f"drift_lower_lsb = {lower:.4f}")
+        print(f"drift_low_lsb = {low:.4f}")
+        print(f"drift_high_lsb = {high:.4f}")
 
 
 if __name__ == "__main__":
