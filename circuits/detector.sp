@@ -4,25 +4,22 @@
 .subckt detector xp xn clk flag clr meta_off ramp en valid meta vdd vss
 
 * ---- end of integration ------------------------------------------------------
-* startb holds the ramp in reset and falls once the common mode of the
-* comparator's integration nodes reaches the latch threshold, so the ramp
-* starts at the end of integration. The clocked pull-down xsnf lowers that
-* threshold most at the slow corner, where the comparator's integration gain
-* is highest. It holds S_r / tau within 5.6 to 8.9 over the corners, against
-* 4.7 to 11.2 without it (detector_window). A decision whose integration
-* nodes never rise is started by clkdel instead, so it ends by the set rule
-* and never without an answer.
-xspp    startb xp     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ holds startb high through reset, 0.5 fF on xp
-xspn    startb xn     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ same load on xn
-xsnp    startb xp     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ lvt for a fast fall, about 3 fF on xp
+* startb is precharged while clk is low and falls once the common mode of the
+* comparator's integration nodes reaches the sense threshold, so the ramp
+* starts at the end of integration. A weak clocked pull-down helps the sense
+* devices where integration is slow, and the keeper lets go as soon as start
+* rises. A decision whose integration nodes never rise is started by clkdel,
+* so it ends by the set rule and never without an answer.
+xspc    startb clk    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ precharge, minimum
+xskp    startb start  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ weak keeper against leakage at fast
+xsnp    startb xp     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ lvt for an early fall, about 3 fF on xp
 xsnn    startb xn     vss    vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ same load on xn
-xsnf    startb clk    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ ratio against xspp and xspn sets the threshold
-xsto    startb clkdel vss    vss    sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ time-out start, overrides both pull-ups
+xsnf    startb clk    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=1.3  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ weak clocked pull-down, earlier start where integration is slow
+xsto    startb clkdel vss    vss    sky130_fd_pr__nfet_01v8     w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ time-out start
 
 * ---- time-out ----------------------------------------------------------------
 * clkdel rises about 1.6 ns after clk at tt and fast and 2 ns at slow, well
-* after the latest end of integration, and falls soon after clk. At slow the
-* clocked pull-down alone may start a stalled decision sooner.
+* after the latest end of integration, and falls soon after clk.
 xdl1p   dlya   clk    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ fast recovery in reset
 xdl1n   dlya   clk    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long, slow fall sets the delay
 xdlc    vss    dlya   vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ gate load, about 35 fF
@@ -30,26 +27,43 @@ xdl2p   clkdel dlya   vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad
 xdl2n   clkdel dlya   vss    vss    sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ falls fast in reset
 
 * ---- ramp reset --------------------------------------------------------------
-* The ramp current keeps flowing into the ramp during reset and returns
-* through these switches, so no drain floats and nothing is dumped at the start.
-xrst    ramp   startb vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ about 50 mV at the largest current
+* The ramp current keeps flowing during reset and returns through xrst, so the
+* ramp waits at I times the switch's resistance and every window loses the
+* same time C R, whatever the code.
+xrst    ramp   startb vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=1.0  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ about 6.5 kOhm, C R near 3 tau
 xrsto   ramp   meta_off vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ static, long for low leakage at fast
 
+* ---- ramp capacitor and kick -------------------------------------------------
+* The bottom plate rises with start, so the ramp steps up by about a quarter of
+* vdd when it starts and the DAC's range covers the window at every corner.
+xcramp  ramp   start  sky130_fd_pr__cap_mim_m3_1                w=1.7  l=1.7                                        $ kick of about 0.55 V
+xkp     start  startb vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ drives the bottom plate
+xkn     start  startb vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
+
 * ---- trip path ---------------------------------------------------------------
-* A copy of the comparator's output inverter and flag gate, with the same
-* devices and loads, so trip follows the ramp as flag follows the latch. The
-* sizes must follow comparator.sp. cwtrip stands for the flag's route through
-* the comparator and the channel top (2 and 4 fF).
-xtbn    setr   ramp   vss    vss    sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ copy of xbufpn
-xtbp    setr   ramp   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copy of xbufpp
-xtlp    slr    setr   vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ SR latch input load, as xsrp1
-xtln    slr    setr   vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ SR latch input load, as xsrp3
-xtfp1   trip   setr   vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ copy of xflp1
-xtfp2   trip   vdd    vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ copy of xflp2, held off
-xtfn1   trip   setr   tfa    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copy of xfln1
-xtfn2   tfa    vdd    vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copy of xfln2, held on
-xtfn3   trip   vdd    tfb    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copy of xfln3, held on
-xtfn4   tfb    setr   vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copy of xfln4
+* A copy of the comparator's output stage, drawn from the same layout, so trip
+* follows the ramp as flag follows the latch. Its second input is tied low,
+* so resetr stays high and only the ramp can raise trip. The sizes must follow
+* comparator.sp.
+xtbpn   setr   ramp   vss    vss    sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ as xbufpn
+xtbpp   setr   ramp   vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xbufpp
+xtbnn   resetr vss    vss    vss    sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ as xbufnn, held off
+xtbnp   resetr vss    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xbufnp, held on
+xtsp1   outpr  setr   vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xsrp1
+xtsp2   outpr  outnr  vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xsrp2
+xtsp3   outpr  setr   srpr   vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xsrp3
+xtsp4   srpr   outnr  vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xsrp4
+xtsn1   outnr  resetr vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xsrn1
+xtsn2   outnr  outpr  vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xsrn2
+xtsn3   outnr  resetr srnr   vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xsrn3
+xtsn4   srnr   outpr  vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xsrn4
+xtfp1   trip   setr   vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ as xflp1
+xtfp2   trip   resetr vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ as xflp2
+xtfn1   trip   setr   tfa    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xfln1
+xtfn2   tfa    resetr vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xfln2
+xtfn3   trip   resetr tfb    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xfln3
+xtfn4   tfb    setr   vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ as xfln4
+xttrim  vss    trip   vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.9  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ gate load, slows trip about 10 ps towards the flag path
 
 * ---- ramp stop ---------------------------------------------------------------
 * en falls on trip alone, so the current turns to the dump once the ramp has
@@ -69,30 +83,30 @@ xenfn   enf    flag   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad
 * metastable point at slow.
 xhvp1   holdv  flag   vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ NAND3, minimum
 xhvp2   holdv  clk    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ NAND3, minimum
-xhvp3   holdv  holdm  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ cross-coupled
-xhvn1   holdv  holdm  hvx1   vss    sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ cross-coupled, next to the output
-xhvn2   hvx1   flag   hvx2   vss    sky130_fd_pr__nfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78  ps=4.78  $ request, wide to keep the pair fast
-xhvn3   hvx2   clk    vss    vss    sky130_fd_pr__nfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78  ps=4.78  $ clk arrives first
+xhvp3   holdv  holdm  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94   $ cross-coupled, wide for a short tau at slow
+xhvn1   holdv  holdm  hvx1   vss    sky130_fd_pr__nfet_01v8_lvt w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78  ps=4.78    $ cross-coupled, next to the output
+xhvn2   hvx1   flag   hvx2   vss    sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ request, wide to keep the pair fast
+xhvn3   hvx2   clk    vss    vss    sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ clk arrives first
 xhmp1   holdm  trip   vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ NAND3, minimum
 xhmp2   holdm  clk    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ NAND3, minimum
-xhmp3   holdm  holdv  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ cross-coupled
-xhmn1   holdm  holdv  hmx1   vss    sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1   ps=3.1   $ cross-coupled, next to the output
-xhmn2   hmx1   trip   hmx2   vss    sky130_fd_pr__nfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78  ps=4.78  $ request, wide to keep the pair fast
-xhmn3   hmx2   clk    vss    vss    sky130_fd_pr__nfet_01v8     w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78  ps=4.78  $ clk arrives first
+xhmp3   holdm  holdv  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94  ps=3.94   $ cross-coupled, wide for a short tau at slow
+xhmn1   holdm  holdv  hmx1   vss    sky130_fd_pr__nfet_01v8_lvt w=2.1  l=0.15 ad=0.609 as=0.609 pd=4.78  ps=4.78    $ cross-coupled, next to the output
+xhmn2   hmx1   trip   hmx2   vss    sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ request, wide to keep the pair fast
+xhmn3   hmx2   clk    vss    vss    sky130_fd_pr__nfet_01v8     w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ clk arrives first
 
 * ---- metastability filter ----------------------------------------------------
 * A grant needs its own hold node a threshold below the other one, so a
 * balanced pair gives neither output.
-xfvp    grantv holdv  holdm  vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ lvt, grants 30 ps sooner at slow
+xfvp    grantv holdv  holdm  vdd    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ lvt, grants sooner at slow
 xfvn    grantv holdv  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
-xfmp    grantm holdm  holdv  vdd    sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ lvt, grants 30 ps sooner at slow
+xfmp    grantm holdm  holdv  vdd    sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ lvt, grants sooner at slow
 xfmn    grantm holdm  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
 
 * ---- valid output ------------------------------------------------------------
 xvbn    validb grantv vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ light load on the filter
 xvbp    validb grantv vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ light load on the filter
-xvon    valid  validb vss    vss    sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ two kit inputs and the route
-xvop    valid  validb vdd    vdd    sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ two kit inputs and the route
+xvon    valid  validb vss    vss    sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ kit input across the channel
+xvop    valid  validb vdd    vdd    sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ kit input across the channel
 
 * ---- meta latch --------------------------------------------------------------
 xmbp1   mbx    metaq  vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ NOR2, rises only on clear
@@ -105,25 +119,7 @@ xmqp3   metaq  meta_off mqx2   vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 
 xmqn1   metaq  metab  vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
 xmqn2   metaq  clr    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
 xmqn3   metaq  meta_off vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum
-xmon    meta   metab  vss    vss    sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ three kit inputs and the route
-xmop    meta   metab  vdd    vdd    sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ three kit inputs and the route
+xmon    meta   metab  vss    vss    sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ kit input across the channel
+xmop    meta   metab  vdd    vdd    sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94  ps=3.94  $ kit input across the channel
 
-* ---- wire loads --------------------------------------------------------------
-cwstartb startb vss   1f   $ wire load, remove when drawn
-cwdlya  dlya   vss    0.5f $ wire load, remove when drawn
-cwclkd  clkdel vss    0.5f $ wire load, remove when drawn
-cwramp  ramp   vss    1.5f $ wire load, remove when drawn
-cwsetr  setr   vss    1f   $ wire load, remove when drawn
-cwslr   slr    vss    2f   $ wire load, remove when drawn
-cwtfa   tfa    vss    0.3f $ wire load, remove when drawn
-cwtfb   tfb    vss    0.3f $ wire load, remove when drawn
-cwtrip  trip   vss    6f   $ wire load, remove when drawn
-cwenf   enf    vss    0.3f $ wire load, remove when drawn
-cwholdv holdv  vss    1f   $ wire load, remove when drawn
-cwholdm holdm  vss    1f   $ wire load, remove when drawn
-cwgrntv grantv vss    0.5f $ wire load, remove when drawn
-cwgrntm grantm vss    0.5f $ wire load, remove when drawn
-cwvalb  validb vss    0.5f $ wire load, remove when drawn
-cwmetab metab  vss    1f   $ wire load, remove when drawn
-cwmetaq metaq  vss    0.5f $ wire load, remove when drawn
 .ends detector
