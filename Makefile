@@ -65,13 +65,13 @@ clean:
 CROSSINGS  := ss_hot_low,ff_hot_low,ff_cold_high,sf,fs
 SHORTEST   := comparator_decision detector_race ramp_steps switch_ron dac_settle
 
-mismatch: deps rtl
+mismatch: deps rtl layout
 	$(SIGNOFF) sim $(CONFIG) calibration --corner slow,fast --samples 10 \
 	    --out build/signoff/mismatch_calibration
 	$(SIGNOFF) sim sweeps/last_decision.toml last_decision --corner tt --samples 10 \
 	    --out build/signoff/mismatch_last_decision
 
-crossings: deps rtl
+crossings: deps rtl layout
 	$(SIGNOFF) sim sweeps/crossings.toml $(SHORTEST) --corner $(CROSSINGS) \
 	    --out build/signoff/crossings_blocks
 	$(SIGNOFF) sim sweeps/crossings.toml calibration --corner ss_hot_low,ff_hot_low \

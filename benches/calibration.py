@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.channel import Channel  # noqa: E402
-from measure.search import window_limits  # noqa: E402
+from measure.search import SearchError, window_limits  # noqa: E402
 
 # ---- searches (LSB) -----------------------------------------------------------------
 TRIP_SPAN = 3.0          # trip point within +-3 LSB of zero input
@@ -51,7 +51,13 @@ def main():
             channel.set_meta_off(True)
             for _ in range(SETTLE):
                 channel.convert(0.0)
-            drift = (delta,) + first_decision(channel)
+
+            # A failed search after the step leaves the drift rows without a
+            # figure, so they fail, and keeps the figures at calibration.
+            try:
+                drift = (delta,) + first_decision(channel)
+            except SearchError as error:
+                print(f"drift search failed after {delta:+.2f} V: {error}", file=sys.stderr)
     finally:
         channel.close()
 

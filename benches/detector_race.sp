@@ -53,12 +53,9 @@ xbmoff  moffin 0 0 vdrv vdrv meta_off sky130_fd_sc_hd__buf_1
 xdet    xp xn clk flag clr meta_off ramp en valid meta vdd 0 detector
 xdac    ibias code0 code1 code2 code3 code4 cal_done en ramp vdd 0 ramp_dac
 
-* ---- sequencer inputs as loads -----------------------------------------------
+* ---- sequencer inputs as loads, one kit input each ---------------------------
 xlv1    valid  0 0 vdrv vdrv lv1   sky130_fd_sc_hd__inv_1
-xlv2    valid  0 0 vdrv vdrv lv2   sky130_fd_sc_hd__inv_1
 xlm1    meta   0 0 vdrv vdrv lm1   sky130_fd_sc_hd__inv_1
-xlm2    meta   0 0 vdrv vdrv lm2   sky130_fd_sc_hd__inv_1
-xlm3    meta   0 0 vdrv vdrv lm3   sky130_fd_sc_hd__inv_1
 croutv  valid  0      3f
 croutm  meta   0      3f
 

@@ -67,10 +67,7 @@ cwflag  flag   0      4f
 cwoutn  outn   0      4f
 cwoutp  outp   0      4f
 xlv1    valid  0 0 vdd vdd lv1   sky130_fd_sc_hd__inv_1
-xlv2    valid  0 0 vdd vdd lv2   sky130_fd_sc_hd__inv_1
 xlm1    meta   0 0 vdd vdd lm1   sky130_fd_sc_hd__inv_1
-xlm2    meta   0 0 vdd vdd lm2   sky130_fd_sc_hd__inv_1
-xlm3    meta   0 0 vdd vdd lm3   sky130_fd_sc_hd__inv_1
 
 .csparam vddc = {vdd}
 

@@ -16,9 +16,9 @@ vmosrc   meta_off_src  0  0
 
 .control
 set num_threads=1
-* ngspice drops trtol to 1 when any XSPICE instance is present, which cuts
-* the step about fourfold through every conversion; keep the analog default.
-set xtrtol=3
+* ngspice lowers trtol to 1 when an XSPICE instance is present. It is set
+* so here on purpose, since trtol 3 already moves the detector's thresholds.
+set xtrtol=1
 option klu
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(clk) v(cal_done) v(cal_error)
 + v(vinp) v(vinn) i(vsupply) i(vrefsrc) i(vcmsrc) v(ibias) v(vdd) v(vref_src) v(vcm_src)

@@ -5,22 +5,27 @@
 
 * ---- bias mirror -------------------------------------------------------------
 xnd     ibias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=8.4  l=1    ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 10 uA at 1.2 uA/um
-xnm     pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=4.59 l=1    ad=1.331 as=1.331 pd=10.18 ps=10.18 $ 5.5 uA into six units
-xpd0    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.91 uA in calibration
-xpd1    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.91 uA in calibration
-xpd2    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.91 uA in calibration
-xpd3    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.91 uA in calibration
-xpd4    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.91 uA in calibration
-xpd5    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.91 uA in calibration
+xnm     pbias  ibias  vss    vss    sky130_fd_pr__nfet_01v8     w=6.47 l=1    ad=1.876 as=1.876 pd=13.52 ps=13.52 $ 7.7 uA into ten units
+xpd0    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.77 uA in calibration
+xpd1    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.77 uA in calibration
+xpd2    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.77 uA in calibration
+xpd3    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.77 uA in calibration
+xpd4    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.77 uA in calibration
+xpd5    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.77 uA in calibration
+xpd6    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.77 uA in calibration
+xpd7    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.77 uA in calibration
+xpd8    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.77 uA in calibration
+xpd9    pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ diode, Iu = 0.77 uA in calibration
 
 * ---- window ratio ------------------------------------------------------------
-* Two more units join the diode of six when cal_done rises, so every current
-* falls to 3/4 of the one that the search found and the window grows by
-* K = 4/3. The code needs no arithmetic and cannot leave its range. For a
-* threshold T from a residue r, K - 1 = ln(r / T) / (S_r / tau), with S_r the
-* part of the window that scales with 1 / I at the trip. S_r / tau came to 5.6,
-* 8.9 and 8.1 at slow, tt and fast (detector_window), which for r = 4 LSB and
-* T = 0.3 LSB asks 0.46, 0.29 and 0.32, so 1/3 is taken.
+* Two more units join the diode of ten when cal_done rises, so every current
+* falls to 5/6 of the one that the search found and the window grows by
+* K = 6/5. The code needs no arithmetic and cannot leave its range. For a
+* threshold T from a residue r, K - 1 = ln(r / T) / (S / tau), with S the part
+* of the window that scales with 1 / I. On the channel, with the drawn core
+* and K = 4/3, the thresholds gave S / tau of about 8.6, 12 and 13.5 at slow,
+* tt and fast (calibration bench), which for r = 4 LSB and T = 0.3 LSB asks
+* 0.30, 0.21 and 0.19, so 1/5 is taken.
 xpk0    pdk    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ joins the diode after calibration
 xpk1    pdk    pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ joins the diode after calibration
 xpks    pbias  caldb  pdk    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ closes on cal_done, static

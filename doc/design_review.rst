@@ -7,8 +7,10 @@ ovemeta design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had
 no part in it and were given only the requirements and the plan. A second
-reading of the plan added cases C1 to C4, and minor findings close the
-section. The table below holds each finding,
+reading of the plan added cases C1 to C4. The first cut of the channel was
+reviewed from its netlists, documents and logs, with parts of it run again
+(R9 to R15), and the revised plan was read once more (R16 to R20). Minor
+findings close the section. The table below holds each finding,
 its severity, the fix or the reason for none, and the test or run that
 covers it.
 
@@ -111,10 +113,11 @@ covers it.
      - A scaled code below zero wraps to 31 in five bits and cal_error stays
        low.
      - serious
-     - The scaled code is computed signed, clamped to 0 to 31, and cal_error
-       is asserted whenever it is clamped.
-     - logic bench with searches ending at 0 and at 1, and a planted fault
-       that drops the clamp
+     - Removed with the scaling. The logic returns the mean of the two trip
+       codes, which cannot leave the range, and the window ratio is made in
+       the ramp DAC (R20). cal_error flags a search that ends at 0 or 31.
+     - logic bench with searches ending at 31 and 31 and at 16 and 15, and a
+       planted fault that narrows the sum of the two codes
    * - C4
      - Decisions after the first get only a short reset of the ramp, so a
        window measured on the first decision alone can hide a threshold near
@@ -129,6 +132,110 @@ covers it.
        differ from the first, towards the lower limit rather than the upper
        one; the bracket cannot settle the 0.1 LSB limit
        and slow and fast are not run, so the case stays open
+   * - R9
+     - The co-simulated logic triples the time points of every conversion
+       (about 460 a conversion period with the logic's outputs from constant
+       sources, 1440 to 1580 with the d_cosim instance present and unused).
+     - serious
+     - Cause found, hold kept. ngspice lowers trtol from 7 to 1 for any XSPICE
+       instance, and one adc_bridge alone gives the same 1580 points. trtol 7
+       gave wrong codes with the logic in, and trtol 3 moved the
+       first-decision thresholds by 0.15 to 0.45 LSB, so every channel bench
+       sets trtol 1 explicitly (design note 1.23). The cost came down through
+       the sequencer (1160 to 690 transistors) and searches that end at the
+       decision probed. The two-transient fallback of R17 was not built,
+       because its second transient would run at trtol 7, whose accuracy on
+       this channel was not shown.
+     - time points a period before and after in design note 1.23; CPU time of
+       each bench and the CI wall time in the README
+   * - R10
+     - The comparator's tail and well float in reset, so the first decision
+       of a conversion and every calibration trial are 1.1 to 1.9 tau slower
+       than the later decisions.
+     - serious
+     - A clamp holds the tail at vss in reset and the pair's well moved to
+       vdd (design note 1.26).
+     - comparator_decision at three corners, long and short reset, tail
+       probed at the clock edge; row comparator_first_decision (within
+       0.3 tau)
+   * - R11
+     - No window ratio holds 0.1 to 1 LSB at every corner with the first
+       detector, whose fixed part does not follow the comparator.
+     - serious
+     - The ramp starts when the common mode of xp and xn crosses the sense
+       threshold, or from a delayed clock when it never does, so such a
+       decision ends by the set rule. The trip path is a drawn copy of the
+       comparator's output stage. The ratio is K = 6/5, made in the ramp DAC
+       (design notes 1.30 and 1.31). Open: the race's fixed parts differ by
+       more than 0.4 tau at tt (design note 1.30).
+     - calibration bench at three corners and ten samples; last_decision
+       bench; detector_window; make crossings
+   * - R12
+     - window_low fails at fast, and mismatch runs only at tt.
+     - serious
+     - The calibration bench with ten samples at slow and at fast is a make
+       target outside CI (make mismatch), with its results in the README.
+     - window rows; make mismatch
+   * - R13
+     - The window figures read clk to meta, not the race.
+     - serious
+     - detector_window times clk to trip against clk to flag and prints the
+       fixed part of each side.
+     - detector_window at three corners
+   * - R14
+     - The last-decision sweep probes the first decision's meta zone at fast
+       and fails at slow.
+     - serious
+     - The bench searches about the 640 to 641 transition, within a span of
+       0.55 LSB, tells from the detector's own outputs which decision ended a
+       conversion and fails any conversion that another decision ended.
+     - last_decision bench at three corners in CI; rows last_window_low and
+       last_window_high
+   * - R15
+     - `make sine` failed on a fresh clone for want of a Python package.
+     - serious
+     - `make sine` and `make test` install requirements.txt first.
+     - `make sine` on a fresh clone with an empty HOME (README)
+   * - R16
+     - A window ratio of 1.4 cannot reach 0.3 LSB once the window times the
+       regeneration alone.
+     - serious
+     - K is taken from the thresholds that the channel measured with the
+       drawn core. The ramp's swing after its start still spans many tau
+       (effective S / tau of 8.6 to 13.5, not about 2), so the ratio needed
+       is 6/5, made in hardware by two units joining a diode of ten.
+     - calibration bench at three corners and ten samples; last_decision
+       bench
+   * - R17
+     - The CPU budget does not close while the co-simulation holds the step.
+     - serious
+     - Partly. The sequencer and the searches were cut (R9), and bypass was
+       tried and left off (design note 1.29). Open: the whole CI exceeds the
+       60-minute bar, and the figures stand in the README.
+     - CPU time of each bench and the CI wall time in the README
+   * - R18
+     - Later decisions are not judged by the locked window rows, and a
+       last-decision search can be blocked by its neighbours.
+     - serious
+     - The last_decision bench counts the LSB decision's meta alone, and its
+       rows hold the LSB decision's thresholds between 0.1 and 1 LSB at three
+       corners in CI. The calibration bench stays on the first decision, and
+       the README says which decision each figure covers.
+     - last_decision bench and rows; make mismatch (last_decision, ten
+       samples at tt)
+   * - R19
+     - The plan said that the detector is cleared only by sampling and reset.
+     - minor
+     - None needed in the circuit. The ramp and the arbiter reset in every
+       comparator reset phase, the meta latch with sampling and reset.
+     - detector_race; conversion bench
+   * - R20
+     - A scaled code can leave the code range without cal_error.
+     - serious
+     - No code is scaled. The ratio is made in the ramp DAC, and the logic
+       returns the mean of the two trip codes (C3).
+     - logic bench and its planted fault; calibration bench at every corner
+       and crossing
 
 2 Minor findings
 ================

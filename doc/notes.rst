@@ -6,7 +6,8 @@ ovemeta design notes
 =================
 
 Each failure met while the channel was designed is kept below with its
-cause and its fix. Figures are from schematic simulations at the corner named.
+cause and its fix. Figures are from simulations at the corner named, of the
+schematic unless the note says that the layout was extracted.
 
 1.1 Input switch off at the slow corner
 ----------------------------------------
@@ -326,3 +327,75 @@ read nf 2 as two fingers a half of the quad (LVS found twice the width), put
 mcons 0.18 um apart on joined 0.15 um devices, and left nsdm gaps under
 0.38 um at the well taps. Its extracted offset was 2.37 mV sigma over ten
 samples at tt, above 1 LSB; the redrawn comparator gives 1.92 mV.
+
+1.28 Sequencer of set-reset latches
+-----------------------------------
+
+The first sequencer held 1160 of the channel's 1600 transistors, 928 of them
+in 33 flip-flops, and device evaluation set the cost of every channel bench.
+Each bit is now a pair of set-reset latches with a decision parity latch, 690
+transistors in all, and the sine bench at tt took 1918 s against 2338 s. Three
+faults were met on the way. At slow the start pulse cleared the held result
+after the end-of-conversion gate had already risen, so each conversion ended
+at its own start; that gate now waits for the start delay. Bit 9 drives the
+16-unit switches and valid is short at fast, so its latch did not always hold
+before the strobe fell; it has the stronger output gate (nor2_2). When mset
+falls, the down strobe pulses once; the pulse is harmless, because the bit
+of that parity is already decided and the next one is not yet enabled.
+
+1.29 Device bypass tried and left off
+-------------------------------------
+
+`option bypass=1` skips the evaluation of devices whose terminal voltages
+have not moved. On the calibration bench at tt, run side by side with the
+default (the ramp DAC drawn, the detector of the schematic), it took 19.6
+against 23.1 CPU minutes and ended at the same code. Its trip point and
+first-decision thresholds were one search step (0.047 LSB) apart, but the
+lower threshold after the supply step moved from 0.539 to 0.680 LSB, three
+steps. A 15% saving does not pay for that, so bypass stays off.
+
+1.30 Detector on the drawn comparator
+-------------------------------------
+
+The drawn comparator's flag path took 138 ps at tt against 105 ps on the
+schematic, so the detector's trip path, a copy of the schematic's output
+inverter and flag gate, won the race by about 1.1 tau. The trip path is now
+a copy of the whole output stage, drawn with the comparator's own placement,
+and a small gate load on trip slows it by about 10 ps. Once the ratioed
+start sense (a clocked pull-down against two pull-ups on xp and xn) met the
+extracted integration nodes, its threshold moved with the corner, so startb
+is now precharged while clk is low and pulled down by the sense devices,
+with a weak clocked pull-down as the only help at slow. The ramp no longer
+starts from vss: its capacitor is a MIM whose bottom plate rises with start,
+so the ramp steps up by about a quarter of vdd and the code range covers the
+window at every corner. With both blocks extracted (and the ramp DAC of the
+schematic) the race's fixed parts still differed at tt by -0.57 to -0.93 tau
+over codes 10 to 20 (detector_window: 151 ps on the flag side against 127 to
+112 ps on the trip side), outside the 0.4 tau aim.
+
+1.31 Window ratio 4/3 too large on the drawn core
+-------------------------------------------------
+
+With the drawn comparator, detector and ramp DAC and K = 4/3, the calibration
+bench gave first-decision thresholds of 0.070 LSB at tt, 0.023 and 0.070 LSB
+at fast and 0.23 LSB at slow, codes 16, 16 and 7. The block figures had
+promised S / tau of 6.3 to 10.2, but the thresholds ask an effective 8.6, 12
+and 13.5, because the trip path's own delay grows as the current falls. The
+ratio is now 6/5, with a diode of ten units joined by two, and the four
+spare corner places of the unit array hold the four new diode units. The
+first drawing of those corners left the right-hand drains off the pbias
+strap, which LVS found. The mirror device was sized for the same unit current
+as before (7.7 uA into ten units), so the codes stay near the middle of the
+range. An earlier step had lowered the unit current by 15% (mirror W 4.59 to
+3.9 um), because the slow search reached code 2 with the drawn comparator.
+
+1.32 Window against the supply
+------------------------------
+
+The window follows vdd far more than the comparator does. The ramp current
+comes from the external bias and does not follow vdd, while the trip
+threshold and the ramp's swing do, and the comparator speeds up with vdd.
+With K = 4/3, a step of -0.1 V after calibration raised the first-decision
+thresholds about fourfold (0.07 to 0.30 and 0.35 LSB at tt, 0.02 and 0.07 to
+0.12 and 0.16 LSB at fast), and a step of +0.1 V at slow left the detector
+silent at the trip point, so the search failed.

@@ -32,7 +32,7 @@ SPAN_GAP = 0.8          # between two straps that share a track
 UNIT_W = 1.0
 UNIT_L = 2.0
 UNIT_PITCH = 3.0        # 0.4 um of field between unit diffusions
-ROWS, COLUMNS = 7, 9    # units and spares, inside one ring of dummies
+ROWS, COLUMNS = 7, 9    # units, inside one ring of dummies
 DIFF_RISE = TAP_WIDTH / 2 + TAP_GAP     # rail centre to unit diffusion
 BAR_RISE = DIFF_RISE + UNIT_W + BAR_OFFSET
 SIDE_GAP = 0.4          # unit diffusion to the side taps
@@ -104,12 +104,12 @@ def pack(spans):
 def plan():
     """Net of each unit position (row, column) in the 7 x 9 array.
 
-    Bit 0 takes the centre, the diode and its two switched units the eight
-    places around it, and a spare each corner. The other places go in pairs
-    mirrored through the centre, so that every bit's centroid is the centre.
-    Pairs are dealt out in order of their distance from the centre, each to
-    the bit furthest behind its share, which evens out the mean square
-    distance as well.
+    Bit 0 takes the centre, six diode units and the two switched units the
+    eight places around it, and the diode's other four units the corners.
+    The other places go in pairs mirrored through the centre, so that every
+    bit's centroid is the centre. Pairs are dealt out in order of their
+    distance from the centre, each to the bit furthest behind its share,
+    which evens out the mean square distance as well.
     """
     row0, column0 = ROWS // 2, COLUMNS // 2
     grid = {(row0, column0): "drn0"}
@@ -121,8 +121,8 @@ def plan():
     for dr, dc in ((0, 1), (1, 1), (1, -1)):
         pair(dr, dc, "pbias")
     pair(1, 0, "pdk")
-    pair(row0, column0, "spare")
-    pair(row0, -column0, "spare")
+    pair(row0, column0, "pbias")
+    pair(row0, -column0, "pbias")
 
     shares = {"sum": 10, "drn1": 1, "drn2": 2, "drn3": 4, "drn4": 8}
     places = [(r, c) for r in range(ROWS) for c in range(COLUMNS)
@@ -238,6 +238,7 @@ def array(cell, grid, trunk):
         y_rail = (r + row0) * pitch
         y_bar = y_rail + BAR_RISE
         gates = [(c + 1) * UNIT_PITCH + 0.3 + UNIT_L / 2 for c in range(COLUMNS) if grid[(r, c)] != "spare"]
+        gates += [drain_x(c) for c in range(COLUMNS) if grid[(r, c)] == "pbias"]
         hline(cell, MET2, min(gates + [trunk["pbias"]]), max(gates + [trunk["pbias"]]), y_bar)
         via_pad(cell, trunk["pbias"], y_bar, MET2, MET3)
         reach["pbias"] = max(reach.get("pbias", y_bar), y_bar)
@@ -286,10 +287,10 @@ def periphery(cell, at, trunk, left, right):
     # ---- NMOS row ----
     for k, inv in enumerate(inverters):
         inv.append(mos(cell, at[f"inv{k}"], n_top - 0.42, "n", 0.42, 0.15, 1, gate="top", implant=False))
-    # One finger each, as in the schematic. Fingers of 2.1 and 2.295 um moved
-    # the mirror ratio through the kit's width dependence and put 3% more
+    # One finger each, as in the schematic. Two fingers on the mirror devices
+    # moved the ratio through the kit's width dependence and put 3% more
     # current into the units, which took the slow step error from 0.23 to 0.28.
-    xnm = mos(cell, at["xnm"], n_top - 4.59, "n", 4.59, 1, 1, gate="top", implant=False)
+    xnm = mos(cell, at["xnm"], n_top - 6.47, "n", 6.47, 1, 1, gate="top", implant=False)
     xnd = mos(cell, at["xnd"], n_top - 8.4, "n", 8.4, 1, 1, gate="top", implant=False)
     n_boxes = [inv[1].diff for inv in inverters] + [xnm.diff, xnd.diff]
     implant(cell, NSDM, n_boxes, 0.125)
