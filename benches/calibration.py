@@ -56,8 +56,8 @@ def main():
             # figure, so they fail, and keeps the figures at calibration.
             try:
                 drift = (delta,) + first_decision(channel)
-            except SearchError as error:
-                print(f"drift search failed after {delta:+.2f} V: {error}", file=sys.stderr)
+            except SearchError as failure:
+                print(f"drift search failed after {delta:+.2f} V: {failure}", file=sys.stderr)
     finally:
         channel.close()
 

@@ -47,8 +47,8 @@ covers it.
      - A 5-bit code with a base of 16 units spans too little current to track
        the comparator over the corners.
      - serious
-     - I0 is 10 Iu, the logic scales I0/Iu plus the code, and cal_error flags
-       a search that ends at 0 or 31.
+     - The ramp current is a base of 20 units plus the 5-bit code, and
+       cal_error flags a search that ends at 0 or 31.
      - calibration bench at every corner (calibrated code in the README)
    * - R4
      - Standard devices are below threshold at ss, 1.62 V, -40 C with a
@@ -90,25 +90,23 @@ covers it.
        search and the scaling can each land 0.5 step off, and single runs at
        three corners can pass by luck.
      - serious
-     - Open (listed). Measured on the channel: a step near the calibrated
-       code is about 0.35 tau at tt and 0.8 tau at fast. The larger fault is
-       at slow, where the window at the highest code is still longer than
-       the decision on the 4 LSB residue, so the search ends at 31 and the
-       threshold is 1.36 LSB. The fixed part of the window (0.46 to 0.90 ns
-       over the corners, against a comparator t0 of about 0.5 ns) does not
-       scale with the current, so no single ratio holds the threshold
-       between 0.1 and 1 LSB at all corners; see design notes 1.13, 1.17,
-       1.19 and 1.21. A second ramp range and a window whose fixed part
-       tracks the comparator are the next candidates.
-     - calibration bench at every corner and over 10 mismatch samples;
-       window_high stands in signoff/pending at slow
+     - The base is 20 units and the code adds 0 to 31, so a step is 2 to 5%
+       of the current. The window's fixed part now follows the comparator
+       (R11), the ratio is made in the ramp DAC with no rounding (R20), and
+       the calibrated codes lie at 5 to 15 over the corners.
+     - calibration bench at every corner and over 10 mismatch samples; make
+       mismatch at slow and fast
    * - C2
      - A drop of vdd or temperature after calibration shortens the window
        while the comparator slows, which can raise the threshold above 1 LSB.
      - serious
-     - Open. A recalibration is made by pulsing rst_n between bursts. The
-       drift that one calibration covers is still to be measured.
-     - not built yet (signoff/pending)
+     - Open. The calibration bench steps vdd by 0.1 V after calibrating and
+       searches the first-decision thresholds again. The window follows vdd
+       about fourfold for 0.1 V (design note 1.32), so the drift rows fail at
+       tt and slow, and the README states the drift that one calibration
+       covers. Recalibration is a pulse of rst_n.
+     - calibration bench at three corners (rows drift_window_low and
+       drift_window_high, in signoff/pending)
    * - C3
      - A scaled code below zero wraps to 31 in five bits and cal_error stays
        low.
@@ -123,15 +121,10 @@ covers it.
        window measured on the first decision alone can hide a threshold near
        1 LSB on the others.
      - serious
-     - The LSB decision's thresholds are measured too, against the same
-       limits. Each takes whole conversions, so this is a sweep outside CI
-       whose results are recorded in the README.
-     - make last-decision (benches/last_decision.py), run at tt only: the
-       LSB decision's thresholds lie between 0.0875 and 0.175 LSB on each
-       side, against 0.52 LSB on the first decision, so the later decisions
-       differ from the first, towards the lower limit rather than the upper
-       one; the bracket cannot settle the 0.1 LSB limit
-       and slow and fast are not run, so the case stays open
+     - Every timed decision now starts from the same comparator state (R10),
+       and the LSB decision's thresholds are measured at three corners in CI
+       against rows of the project's own (R14, R18).
+     - last_decision bench; make mismatch (ten samples at tt)
    * - R9
      - The co-simulated logic triples the time points of every conversion
        (about 460 a conversion period with the logic's outputs from constant
