@@ -399,3 +399,23 @@ With K = 4/3, a step of -0.1 V after calibration raised the first-decision
 thresholds about fourfold (0.07 to 0.30 and 0.35 LSB at tt, 0.02 and 0.07 to
 0.12 and 0.16 LSB at fast), and a step of +0.1 V at slow left the detector
 silent at the trip point, so the search failed.
+
+1.33 Later decisions at slow and fast
+-------------------------------------
+
+With the drawn core and K = 6/5, the first decision behaves as planned at
+every corner, but the later decisions do not (clean-clone run of `.ci/run`,
+commit 8626a37). At slow and fast an input near the 512/513 transition
+ends with meta on bit 1, whose residue is about 1 LSB, so the set rule gives
+514 (set_rule_bit: 1 error at slow, 3 at fast). At fast codes 511 and 512 are
+0.48 LSB wide, the 640/641 transition lies more than 0.75 LSB below its ideal
+place, so the last-decision bracket holds no change, and the sine's worst
+error is 1.63 LSB against 0.77 LSB at tt. The last-decision bench found no
+figure at any corner: at tt and slow bit 1 fired within 0.55 LSB of the
+640/641 transition, so its threshold is above 0.45 LSB, larger than the
+first decision's 0.35 and 0.63 to 0.68 LSB would suggest, and it hides the
+LSB decision. The static DAC steps are within
+0.03 LSB at fast (dac_settle), so the error arises during the conversion.
+Leakage of the sampled top plates at 125 C and incomplete settling before
+the later decisions are the candidates; neither has been simulated apart
+yet, so the rows stand in signoff/pending.
