@@ -2,7 +2,6 @@
 # ==============================================================================
 # comparator.py    Layout of the StrongARM comparator
 # ==============================================================================
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import (BOUNDARY, DIFF, LI, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, PSDM,
-                     finger_row, label, mcon_column, mos, rect, tap, via_pad, write_picture)
+                     finger_row, label, mcon_column, mos, rect, tap, via_pad, write_block)
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "comparator.gds"
@@ -558,13 +557,13 @@ def comparator(cell):
     return bottom, ports
 
 
-def finish(cell, bottom, ports):
+def finish(cell, bottom, ports, edge=EDGE, supply_x=SUPPLY_X):
     # ---- supplies ----
-    vline(cell, MET4, -SUPPLY_X, bottom, 0, 0.6)
-    vline(cell, MET4, SUPPLY_X, bottom, 0, 0.6)
-    ports["vdd"] = (MET4, -SUPPLY_X, bottom / 2)
-    ports["vss"] = (MET4, SUPPLY_X, bottom / 2)
-    rect(cell, BOUNDARY, -EDGE, bottom, EDGE, 0)
+    vline(cell, MET4, -supply_x, bottom, 0, 0.6)
+    vline(cell, MET4, supply_x, bottom, 0, 0.6)
+    ports["vdd"] = (MET4, -supply_x, bottom / 2)
+    ports["vss"] = (MET4, supply_x, bottom / 2)
+    rect(cell, BOUNDARY, -edge, bottom, edge, 0)
     for name, (layer, x, y) in ports.items():
         label(cell, layer, name, x, y)
 
@@ -574,13 +573,7 @@ def main():
     cell = library.new_cell("comparator")
     bottom, ports = comparator(cell)
     finish(cell, bottom, ports)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(GDS))
-
-    # picture 300 pixels wide, in the kit's colours where the kit is installed
-    colours = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    write_picture(GDS, PICTURE, 300, round(300 * (y1 - y0) / (x1 - x0)), colours if colours.exists() else None)
+    write_block(library, cell, GDS, PICTURE)
 
 
 if __name__ == "__main__":

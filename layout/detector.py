@@ -2,7 +2,6 @@
 # ==============================================================================
 # detector.py    Layout of the metastability detector
 # ==============================================================================
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,10 +9,10 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from comparator import (BAR_OFFSET, BAR_TRACK, RAIL, STRAP, TAP_GAP, TAP_WIDTH, TRACK, TRUNK, hline,
+from comparator import (BAR_OFFSET, BAR_TRACK, RAIL, TAP_GAP, TAP_WIDTH, TRACK, TRUNK, finish, hline,
                         output_stage, rail, supply_drop, vline)
-from devices import (BOUNDARY, CAPM, LI, LVTN, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, VIA3,
-                     label, mim, mos, rect, via_pad, write_picture)
+from devices import (LI, LVTN, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, mim, mos, rect, via_pad,
+                     write_block)
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuits" / "detector.sp"
@@ -415,27 +414,12 @@ def detector(cell):
     return out.rail_bottom - TAP_WIDTH / 2 - 0.3, ports
 
 
-def finish(cell, bottom, ports):
-    vline(cell, MET4, -SUPPLY_X, bottom, 0, 0.6)
-    vline(cell, MET4, SUPPLY_X, bottom, 0, 0.6)
-    ports["vdd"] = (MET4, -SUPPLY_X, bottom / 2)
-    ports["vss"] = (MET4, SUPPLY_X, bottom / 2)
-    rect(cell, BOUNDARY, -EDGE, bottom, EDGE, 0)
-    for name, (layer, x, y) in ports.items():
-        label(cell, layer, name, x, y)
-
-
 def main():
     library = gdstk.Library("detector", unit=1e-6, precision=5e-9)
     cell = library.new_cell("detector")
     bottom, ports = detector(cell)
-    finish(cell, bottom, ports)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(GDS))
-
-    colours = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    write_picture(GDS, PICTURE, 300, round(300 * (y1 - y0) / (x1 - x0)), colours if colours.exists() else None)
+    finish(cell, bottom, ports, EDGE, SUPPLY_X)
+    write_block(library, cell, GDS, PICTURE)
 
 
 if __name__ == "__main__":

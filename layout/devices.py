@@ -1,7 +1,9 @@
 # ==============================================================================
 # devices.py    SKY130 layers, transistors, taps, vias and MIM capacitors
 # ==============================================================================
+import os
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import gdstk
 
@@ -354,3 +356,12 @@ def write_picture(gds, png, width, height, properties=None):
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(png), width, height)
+
+
+def write_block(library, cell, gds, picture):
+    """Writes the GDS and a picture 300 pixels wide, in the kit's colours where the kit is installed."""
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(gds))
+    colours = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    write_picture(gds, picture, 300, round(300 * (y1 - y0) / (x1 - x0)), colours if colours.exists() else None)

@@ -2,7 +2,6 @@
 # ==============================================================================
 # ramp_dac.py    Layout of the ramp current DAC
 # ==============================================================================
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import (BOUNDARY, LI, LVTN, MCON, MET1, MET2, MET3, NSDM, NWELL, PSDM, finger_row, label,
-                     mos, rect, tap, via_pad, write_picture)
+                     mos, rect, tap, via_pad, write_block)
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "ramp_dac.gds"
@@ -416,13 +415,7 @@ def main():
     library = gdstk.Library("ramp_dac", unit=1e-6, precision=5e-9)
     cell = library.new_cell("ramp_dac")
     ramp_dac(cell)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(GDS))
-
-    # picture 300 pixels wide, in the kit's colours where the kit is installed
-    colours = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    write_picture(GDS, PICTURE, 300, round(300 * (y1 - y0) / (x1 - x0)), colours if colours.exists() else None)
+    write_block(library, cell, GDS, PICTURE)
 
 
 if __name__ == "__main__":
