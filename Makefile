@@ -74,5 +74,5 @@ mismatch: deps rtl layout
 crossings: deps rtl layout
 	$(SIGNOFF) sim sweeps/crossings.toml $(SHORTEST) --corner $(CROSSINGS) \
 	    --out build/signoff/crossings_blocks
-	$(SIGNOFF) sim sweeps/crossings.toml calibration --corner ss_hot_low,ff_hot_low \
+	$(SIGNOFF) sim sweeps/crossings.toml calibration --corner ss_hot_low,ff_hot_low --samples 0 \
 	    --out build/signoff/crossings_calibration

@@ -168,6 +168,9 @@ covers it.
      - serious
      - The calibration bench with ten samples at slow and at fast is a make
        target outside CI (make mismatch), with its results in the README.
+       Open: a code step near the calibrated codes is one unit of 25 to 35,
+       about 0.34 tau against an effective S / tau of 8.6 to 12, a little
+       above the 0.3 tau aim.
      - window rows; make mismatch
    * - R13
      - The window figures read clk to meta, not the race.

@@ -419,3 +419,13 @@ LSB decision. The static DAC steps are within
 Leakage of the sampled top plates at 125 C and incomplete settling before
 the later decisions are the candidates; neither has been simulated apart
 yet, so the rows stand in signoff/pending.
+
+1.34 Arbiter undecided at ss, 1.62 V, 125 C
+-------------------------------------------
+
+In the crossings (`make crossings`), detector_race at ss, 1.62 V, 125 C gave
+one near-tie case with neither valid nor meta (none_count 1), and its worst
+resolution was 809 ps against 440 to 519 ps at the three corners. The
+arbiter's cross-coupled pair is slowest hot at the low supply, and a tie
+that takes longer than the time left in the decision ends with no answer.
+The case is listed in signoff/pending and has not been mended yet.

@@ -6,17 +6,18 @@ bounded time by the metastable-then-set technique: a detector times each
 comparator decision against a current-charged ramp, and when the ramp wins,
 the bit being resolved is set to 1, the lower bits to 0 and the conversion
 ends. A start-up calibration sets the 5-bit ramp current code so that the
-window tracks the comparator's own speed. The reference (1.2 V), the common
-mode (0.6 V), the clock and the 10 uA bias come from outside. Differential
-full scale is 2.4 Vpp, so one LSB is 2.34 mV.
+window tracks the comparator's own speed, and the ramp DAC then lowers every
+current by 5/6, which widens the window by the ratio K = 6/5. The reference
+(1.2 V), the common mode (0.6 V), the clock and the 10 uA bias come from
+outside. Differential full scale is 2.4 Vpp, so one LSB is 2.34 mV.
 
 ## 1 Block diagram
 
 ```
- vinp, vinn --> dac_switch x20 --> dac_array P/N --> topp, topn --> comparator --> outn, flag
-                 ^ smp, up, dn        ^ top_switch (trk)                              |
- clk, rst_n --> sequencer (63 sky130_fd_sc_hd cells) <-- valid, meta <-- detector <---+
-                 ^ res_pos, res_neg, cal_done                ^ ramp current
+ vinp, vinn --> dac_switch x20 --> dac_array P/N --> topp, topn --> comparator --> outn, flag, xp, xn
+                 ^ smp, up, dn        ^ top_switch (trk)                                  |
+ clk, rst_n --> sequencer (102 sky130_fd_sc_hd cells) <-- valid, meta <-- detector <------+
+                 ^ res_pos, res_neg, cal_done                 ^ ramp current
  calibration (SystemVerilog, d_cosim) --code[4:0]--> ramp_dac <-- ibias
                  ^ done, meta
 ```
@@ -24,131 +25,213 @@ full scale is 2.4 Vpp, so one LSB is 2.34 mV.
 The capacitive DAC is differential with tri-level switching and bottom-plate
 sampling: 16, 8, 4, 2 and 1 units of 50 fF for bits 8 to 4 and a C-2C ladder
 for bits 3 to 0. The comparator is a StrongARM with a pfet_01v8_lvt input
-pair, an SR latch and a symmetric ready flag. The detector arbitrates the
-flag against the ramp crossing and gives exactly one of valid and meta, and
-the sequencer acts only on those.
+pair, an SR latch and a symmetric ready flag; its tail is clamped in reset,
+so every decision starts from the same state. The detector starts its ramp
+when the common mode of the comparator's integration nodes (xp, xn) reaches
+its sense threshold, races it through a copy of the comparator's output stage
+against the flag, and gives exactly one of valid and meta. The sequencer, of
+set-reset latches, acts only on those. The comparator, the detector and the
+ramp DAC are drawn (layout/), and every bench simulates their extraction.
 
 ## 2 Results
 
-The table below gives the figures of the signed-off rows and of the block
-budgets at the three corners of the locked limits (tt: 1.8 V, 27 C; slow: ss,
-1.62 V, -40 C; fast: ff, 1.98 V, 125 C). Every figure comes from a schematic
-simulation with junction areas and estimated wire loads, and the kit cells of
-the sequencer as extracted by Magic; nothing is from a layout. All figures
-are from one run of `.ci/run` on a clean clone of commit 7e3d748 on
-2026-12-24 (8 cores, HOME empty), whose circuits, logic and channel and block benches are
-those of this tree (the logic bench changed since, note 1.22). A second clean-clone run, of commit 2aec1a2 (second planted logic
-fault, logic bench fix, these documents), gave the same figures in every row
-and ended SIGNOFF OPEN. Rows that miss stand in signoff/pending with their figure, and
-`make test` prints that list.
+The table below gives every row of signoff/ovemeta.toml and
+signoff/core.toml at the three corners of the locked limits (tt: 1.8 V,
+27 C; slow: ss, 1.62 V, -40 C; fast: ff, 1.98 V, 125 C). All figures come
+from one clean-clone run of `.ci/run` of commit 8626a37 on 2026-12-25
+(8 cores, HOME empty). The channel benches (sine, conversion, calibration,
+last_decision) simulate the extracted comparator, detector and ramp DAC, the
+schematic DAC, switches and decaps, and the kit cells of the sequencer as
+extracted by Magic; signoff labels these "schematic", because not every block
+is drawn. The block benches of signoff/core.toml simulate each drawn block's
+capacitance extraction alone. Missed figures are in bold, and each stands in
+signoff/pending with its reason.
 
-| Row | Figure | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|---|
-| channel_typical | sine error at tt | max 2 LSB | 0.553 |  |  | sine |
-| sine_error | sine error | max 2 LSB | 0.553 | 0.891 | 0.781 | sine |
-| power | total power, 8 MS/s | max 0.5 mW | 0.323 |  |  | sine |
-| conversion_time | longest conversion | max 90 ns | 42.6 | 9.7 (see below) | 33.3 | conversion |
-| window_low | smaller threshold, first decision | min 0.1 LSB | 0.516 | 1.328 | 0.141 | calibration |
-| window_high | larger threshold, first decision | max 1.0 LSB | 0.516 | **1.359 (missed)** | 0.141 | calibration |
-| window_low_mismatch | 10 mismatch samples at tt, least | min 0.1 LSB | 0.266 |  |  | calibration |
-| window_high_mismatch | 10 mismatch samples at tt, greatest | max 1.0 LSB | 0.578 |  |  | calibration |
-| calibration_time | reset release to cal_done | max 2 us | 1.732 | 1.732 | 1.732 | calibration |
-| set_rule_bit | wrong bit set at the detector edge | max 0 | 0 | 0 | 0 | conversion |
-| noise_stretch | comparator noise (.noise estimate) | max 0.35 LSB rms | 0.0475 | 0.0347 | 0.0621 | noise |
-| comparator_decision | comparator, 1 LSB decision | max 1.5 ns | 0.815 | 1.069 | 0.762 | comparator_decision |
-| comparator_noise | comparator noise budget | max 0.25 LSB rms | 0.0475 | 0.0347 | 0.0621 | noise |
-| input_switch | 16-unit input switch | max 300 Ohm | 108 | 285 | 67.4 | switch_ron |
-| dac_settling | DAC settling to 0.5 LSB | max 2 ns | 0.855 | 1.435 | 0.765 | dac_settle |
-| detector_exclusive | valid and meta both asserted | max 0 | 0 | 0 | 0 | detector_race |
-| detector_decides | neither valid nor meta | max 0 | 0 | 0 | 0 | detector_race |
-| logic_bench | logic bench failures | max 0 | 0 |  |  | logic |
-| logic_reset | unknown outputs after reset | max 0 | 0 |  |  | logic |
+| Row | Figure | Limit | tt | slow | fast | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| channel_typical | sine error at tt | max 2 LSB | 0.774 |  |  | sine | channel |
+| sine_error | sine error | max 2 LSB | 0.774 | 0.936 | 1.626 | sine | channel |
+| power | total power, 8 MS/s | max 0.5 mW | 0.372 | (0.257) | (0.512) | sine | channel |
+| conversion_time | longest conversion | max 90 ns | 43.4 | 52.2 | 29.9 | conversion | channel |
+| window_low | smaller threshold, first decision | min 0.1 LSB | 0.352 | 0.633 | 0.211 | calibration | channel |
+| window_high | larger threshold, first decision | max 1 LSB | 0.398 | 0.680 | 0.258 | calibration | channel |
+| window_low_mismatch | least of 10 samples at tt, first decision | min 0.1 LSB | 0.305 |  |  | calibration | channel |
+| window_high_mismatch | greatest of 10 samples at tt, first decision | max 1 LSB | 0.586 |  |  | calibration | channel |
+| calibration_time | reset release to cal_done | max 2 us | 1.732 | 1.732 | 1.732 | calibration | channel |
+| set_rule_bit | codes more than a step from ideal near the detector edge | max 0 | 0 | **1** | **3** | conversion | channel |
+| code_511_width | width of code 511 | 0.5 to 1.5 LSB | 1.086 | 0.964 | **0.477** | conversion | channel |
+| code_512_width | width of code 512 | 0.5 to 1.5 LSB | 1.086 | 0.964 | **0.477** | conversion | channel |
+| last_window_low | smaller threshold, LSB decision | min 0.1 LSB | **none** | **none** | **none** | last_decision | channel |
+| last_window_high | larger threshold, LSB decision | max 1 LSB | **none** | **none** | **none** | last_decision | channel |
+| drift_window_low | smaller first-decision threshold after a 0.1 V step | min 0.1 LSB | **none** | **none** | 0.680 | calibration | channel |
+| drift_window_high | larger first-decision threshold after a 0.1 V step | max 1 LSB | **none** | **none** | 0.680 | calibration | channel |
+| noise_stretch, comparator_noise | comparator noise (.noise estimate) | max 0.35, 0.25 LSB rms | 0.0446 | 0.0331 | 0.0576 | noise | comparator extracted |
+| comparator_decision, decision_1lsb | comparator, 1 LSB decision | max 1.5 ns | 0.773 | 1.191 | 0.679 | comparator_decision | extracted |
+| comparator_first_decision | first against later decision, 1 LSB | within 0.3 tau | -0.008 | 0.001 | -0.026 | comparator_decision | extracted |
+| detector_exclusive, arbiter_exclusive | valid and meta both asserted | max 0 | 0 | 0 | 0 | detector_race | extracted |
+| detector_decides, arbiter_decides | neither valid nor meta | max 0 | 0 | 0 | 0 | detector_race | extracted |
+| detector_timeout | stalled decisions, of two, ended by meta | min 2 | 2 | 2 | 2 | detector_race | extracted |
+| ramp_steps, ramp_monotonic | largest ramp code step error | max 0.5 units | 0.037 | 0.181 | 0.051 | ramp_steps | extracted |
+| input_switch | 16-unit input switch | max 300 Ohm | 108 | 285 | 67.4 | switch_ron | schematic |
+| dac_settling | DAC settling to 0.5 LSB | max 2 ns | 0.845 | 1.425 | 0.755 | dac_settle | schematic |
+| logic_bench, logic_reset | logic bench failures, unknowns after reset | max 0 | 0, 0 |  |  | logic | RTL |
 
-The rows of the behavioural model (sndr, sndr_mismatch, agreement, the stretch
-SNDR) and of the OpenROAD flow are not built yet and stand in
-signoff/pending. window_high misses at slow: the search for the 4 LSB
-residue reaches code 31 there, calibration ends with cal_error, and the
-scaled window is too short (design notes 1.19 and 1.21). Because of that
-threshold, every input of the conversion bench at slow, including those 1.1
-to 1.2 LSB above the trip point, ends at the first decision with code 512, so
-the 9.7 ns at slow is not the time of a full conversion; the longest full
-conversion at slow, with the detector off, took 66.9 ns in the same run.
+The rows of the behavioural model (sndr, sndr_mismatch, agreement and the
+stretch SNDR) and of the OpenROAD flow are not built yet and stand in
+signoff/pending. The run ended with SIGNOFF PASS for the drawn core, whose
+planted layout fault was caught by LVS, and with SIGNOFF FAIL for the channel,
+because five missed rows (set_rule_bit, the two code widths and the two
+last-decision rows) were not yet on the pending list. They were added after
+the run, with no other change to the configuration than the order of the
+benches (commit 448bbbc).
+
+Each window figure covers one decision. window_low, window_high, their
+mismatch rows and the drift rows are the first (MSB) decision, searched about
+the trip point after calibration. last_window_low and last_window_high are the
+LSB decision, about the 640/641 transition, counted only when the detector
+ended that decision. They gave no figure: at tt and slow the bit-1 decision
+fired within 0.55 LSB of the transition, so its threshold is above 0.45 LSB
+and hides the LSB decision, and at fast the transition lay below its search
+bracket. The set-rule errors and the narrow codes at fast come from the same
+later decisions (design note 1.33).
+
+The calibrated ramp codes were 15, 5 and 15 at tt, slow and fast, and 12 to
+16 over the ten samples at tt, with cal_error low in every run. The window
+ratio K is 6/5: the ramp DAC's diode of ten units is joined by two more when
+cal_done rises, and ramp_steps measured 1.19, 1.16 and 1.19 on the drawn DAC.
+
+The window follows the supply far more than the comparator does (design note
+1.32). A step of -0.1 V after calibration left the detector firing 1.48 LSB
+from the trip point at tt, a step of +0.1 V left it silent at the trip point at
+slow, and at fast -0.1 V moved both thresholds from 0.21 and 0.26 to
+0.68 LSB. One calibration therefore covers a supply drift of a few tens of
+millivolts only, an estimate from these three steps and not a measured
+figure, and a recalibration is a pulse of rst_n. For temperature, the calibrated
+code at ss and 1.62 V was 5 at -40 C and 2 at 125 C (crossings below), a
+current change of about 13% over 165 C. With the effective S / tau of about
+8.6 at slow, a calibration that is left in place moves the thresholds by a
+factor of about 1.3 for 40 C of drift, upwards when the die heats. This is
+an estimate from the calibrated codes, not a run with a temperature step.
 
 ## 3 Commands
 
 The project needs ngspice 45 with d_cosim and its vlnggen script, Verilator,
-Icarus Verilog, Python 3 with NumPy, and `signoff`, the project's sign-off
-command, which is installed on the machine. Only a last line of
-`SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that
-every failing item is on the pending list, so the design is not signed off. Python packages are installed from
-requirements.txt, which includes spicelib, a maintained reader of ngspice raw
-files.
+Icarus Verilog, Python 3, and `signoff`, the project's sign-off command,
+which is installed on the machine. Only a last line of `SIGNOFF PASS` from
+`signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is
+on the pending list, so the design is not signed off. Both commands below
+install the Python packages of requirements.txt (NumPy, spicelib, pytest,
+gdstk, klayout) first, so they work on a fresh clone with an empty HOME.
 
 | Command | What it does |
 |---|---|
-| `make sine` | builds the calibration library and converts a 16-sample sine at tt (`signoff sim`) |
-| `make test` | pytest of the measurement code, `signoff run` on signoff/ovemeta.toml, and the pending list |
+| `make sine` | builds the calibration library and the core's layout, then converts a 16-sample sine at tt (`signoff sim`) |
+| `make test` | pytest of the measurement code, `signoff run` on signoff/ovemeta.toml and signoff/core.toml, and the pending list |
 
-`.ci/run` installs the Python packages and calls `make test`.
+`.ci/run` checks the tools and calls `make test`. `make layout` writes the
+GDS of the drawn blocks under build/layout/ and refreshes their pictures in
+layout/. `make mismatch` and `make crossings` are the sweeps outside CI.
 
-## 4 Measurements for the next step
+`make sine` was run on a fresh clone of commit 8626a37 with an empty HOME,
+beside ten other simulations. It installed the packages, built the library
+and the layout, and converted the sine with the same result as section 2
+(0.774 LSB, 0.372 mW) in 51 minutes of wall time and 38 CPU minutes, far
+above the 10-minute aim. It then ended with exit status 2, because the sine
+bench's agreement row has no figure until the behavioural model is built.
 
-Unless a row names another, the figures below are from the clean-clone run of
-`.ci/run` named in section 2 (schematic, commit 7e3d748). CPU times are
-ngspice's "Total analysis time" as each run logged it.
+## 4 Simulation cost
 
-| Measurement | tt | slow | fast | Run |
-|---|---|---|---|---|
-| CPU minutes a simulated microsecond, channel (sine bench, 4.15 us) | 13.3 | 11.9 | 11.9 | sine |
-| CPU minutes a simulated microsecond, searches cut short (calibration bench, 5.115 us) | 7.3 | 5.9 | 7.7 | calibration |
-| comparator tau (t = t0 + tau ln(1 V / x)) | 48.2 ps | 84.1 ps | 41.7 ps | comparator_decision |
-| comparator t0 | 0.518 ns | 0.547 ns | 0.505 ns | comparator_decision |
-| detector window at codes 0, 16 and 31 | 1.397, 0.889, 0.786 ns | 2.087, 1.324, 1.190 ns | 1.064, 0.694, 0.611 ns | detector_window, `signoff sim` of this tree (ramp DAC and detector alone) |
-| the same in units of tau | 29.0, 18.5, 16.3 | 24.8, 15.7, 14.2 | 25.5, 16.7, 14.7 | from the two rows above |
-| fixed part of the window (a + b / (10 + code) through codes 0 and 31) | 0.59 ns | 0.90 ns | 0.46 ns | from the detector_window figures |
-| calibrated ramp code (cal_error) | 9 (0) | 21 (1) | 3 (0) | calibration |
-| calibrated ramp code, 10 mismatch samples | 5 to 11 (all 0) |  |  | calibration |
-| comparator trip point, 10 mismatch samples | -1.43 to +1.90 LSB (about 1.2 LSB rms) |  |  | calibration (trip_lsb) |
-| first-decision thresholds, lower and upper side | 0.516, 0.516 LSB | 1.328, 1.359 LSB | 0.141, 0.141 LSB | calibration |
-| calibration done after reset release | 1.732 us | 1.732 us | 1.732 us | calibration |
-| CPU time, sine bench | 55 min | 49 min | 49 min | sine |
-| CPU time, conversion bench | 43 min | 39 min | 48 min | conversion |
-| CPU time, calibration bench | 37 min | 30 min | 40 min | calibration; the ten samples took 29 to 39 min each |
-| CPU time of the block benches, three corners together | comparator_decision 1.4 min, noise 0.2 min, detector_race 11.5 min, dac_settle 10.2 min, switch_ron 0.1 min | | | `signoff sim` of commit 2aec1a2 under /usr/bin/time (user and system time) |
-| CPU time, logic bench | 0.1 s | | | benches/logic.sh under /usr/bin/time |
-| whole `.ci/run` | 110 min wall on 8 cores; 729 CPU min in ngspice | | | `.ci/run` of 7e3d748, 10:16 to 12:06 |
-| whole `.ci/run`, with a sweep and block runs beside it | 124 min wall on 8 cores; 839 CPU min in ngspice | | | `.ci/run` of 2aec1a2, 16:48 to 18:53 |
+ngspice lowers trtol from 7 to 1 whenever an XSPICE instance is present,
+and one adc_bridge alone holds the step as the whole co-simulated logic does
+(design note 1.23). trtol 7 gave wrong codes and trtol 3 moved the window
+thresholds, so every channel bench sets trtol 1 explicitly, and the cost came
+down through the sequencer (1160 to 690 transistors) and through searches
+that end right after the decision that they probe. The sine bench of the
+first cut took 1440 to 1580 accepted time points a conversion period at tt.
+In the run of section 2 it took 1130 to 1410 a conversion period, and 310 to
+350 a period during the calibration trials, which end after their first
+decision. The table gives the time that each run logged ("Total elapsed
+time"), with every core of the machine busy. For a one-thread run that holds
+a core, it is close to its CPU time.
 
-The channel costs far more than the 2 CPU minutes a simulated microsecond
-that the plan assumed (X below 2, so that the configuration ends in 30 minutes
-on 8 cores), because every decision moves the comparator, detector, sequencer
-and DAC at once, so ngspice keeps steps of about 25 ps through a whole
-conversion (about 1400 time points a conversion period at tt, sine bench).
-Device evaluation takes 2566 of the 3306 s of that run ("Matrix load time"),
-and the 33 flip-flops of the sequencer hold 928 of its 1160 transistors
-(counted in the kit cell netlists of that run). With X near 13 the run
-takes about 110 minutes on 8 cores, and a machine with fewer cores takes
-proportionally longer. The searches cut their conversions short with a second
-clock edge, and the LSB-decision thresholds are a sweep outside CI
-(`make last-decision`).
+| Bench | Runs | CPU minutes a run | CPU minutes in all |
+|---|---|---|---|
+| sine | tt, slow, fast | 33.4, 32.2, 29.8 | 95.4 |
+| conversion | tt, slow, fast | 37.8, 35.5, 37.3 | 110.6 |
+| calibration | tt, slow, fast | 21.0, 19.5, 25.7 | 66.1 |
+| calibration | 10 samples at tt | 14.2 to 18.9 | 157.8 |
+| last_decision | tt, slow, fast (each stopped at its failed search) | 24.8, 22.6, 12.1 | 59.5 |
+| block benches, logic, drawn core (DRC, LVS, extraction, faults) | | | about 69 |
 
-`make last-decision` was run at tt alone (`signoff sim` of commit 2aec1a2,
-schematic, 74 CPU minutes for 5.24 us while the clean-clone run shared the
-machine). The 512 to 513 transition lay 1.26 LSB above zero input, and the
-detector fired on the LSB decision from 0.0875 to 0.175 LSB on each side of
-it (three-step brackets), against 0.52 LSB on the first decision at tt. Its
-bracket is too wide to settle the 0.1 LSB limit, and slow and fast have not
-been run, so that case stays open.
+The whole `.ci/run` took 81 minutes of wall time on 8 cores (07:17 to
+08:38) and 559 CPU minutes (user time of its process tree). Niced sweeps ran
+beside it and took CPU time only where the run left a core idle. In that run
+the three last_decision runs started last, after the ten samples, and ended
+the run on three cores. The bench order now starts them with the sine and
+conversion runs, which puts the run near 559 / 8 = 70 minutes plus the
+shortest tail, an estimate that has not been run. Both are above the
+60-minute bar and the 30-minute aim of the plan, and a working last-decision
+search, whose runs here stopped early, would add several tens of CPU minutes.
 
-## 5 Repository
+## 5 Sweeps outside CI
+
+The sweeps run the commands of `make crossings` and `make mismatch` on the
+design of section 2 (commit 448bbbc, whose circuits and benches are those of
+8626a37), with two to four runs at a time beside the clean-clone run and
+each other. Their figures are from the same netlists as the channel rows.
+
+The crossings ran each block's shortest bench at ss, 1.62 V, 125 C
+(ss_hot_low), ff, 1.62 V, 125 C (ff_hot_low), ff, 1.98 V, -40 C
+(ff_cold_high), sf and fs, with the passives at the opposite corner to the
+transistors where these lean one way.
+
+| Row | ss_hot_low | ff_hot_low | ff_cold_high | sf | fs |
+|---|---|---|---|---|---|
+| comparator_decision (ns) | 1.128 | 0.874 | 0.542 | 0.819 | 0.777 |
+| detector_exclusive | 0 | 0 | 0 | 0 | 0 |
+| detector_decides (undecided cases) | **1** | 0 | 0 | 0 | 0 |
+| arbiter worst resolution (ps) | 809 | 562 | 233 | 422 | 365 |
+| detector_timeout | 2 | 2 | 2 | 2 | 2 |
+| ramp_steps (units) | 0.091 | 0.086 | 0.044 | 0.047 | 0.043 |
+| input_switch (Ohm) | 173 | 119 | 55 | 117 | 105 |
+| dac_settling (ns) | 1.455 | 1.105 | 0.915 | 1.005 | 0.665 |
+
+The detector left one near-tie case undecided at ss_hot_low (design note
+1.34); it is listed in signoff/pending. The calibration bench at the two hot
+low-supply crossings ended without cal_error at code 2, below the aim of
+three codes from the end of the range, with first-decision thresholds of
+0.117 and 0.117 LSB at ss_hot_low and 0.305 and 0.305 LSB at ff_hot_low.
+After a step of +0.1 V they were 0.023 LSB (ss_hot_low) and 0.070 and
+0.117 LSB (ff_hot_low).
+
+MISMATCH_SECTION
+
+## 6 Layout
+
+The comparator, the detector and the ramp DAC are drawn by short gdstk
+scripts in layout/, with common-centroid input and latch pairs, a
+common-centroid unit array with a ring of dummies, and the detector's copy of
+the comparator's output stage placed as in the comparator. `make layout`
+writes their GDS under build/layout/. In the run of section 2 all three had
+no DRC error in the kit's KLayout deck and Magic's rules and matched in LVS.
+
+| Block | Area | Picture |
+|---|---|---|
+| comparator | 949 um2 | layout/comparator.png |
+| detector | 839 um2 | layout/detector.png |
+| ramp_dac | 2067 um2 | layout/ramp_dac.png |
+
+## 7 Repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit a block, the sequencer and the channel top |
+| layout/ | gdstk scripts of the drawn blocks and their pictures |
 | benches/ | ngspice decks, the channel bench fixture and the bench controllers |
 | rtl/ | calibration logic in SystemVerilog and its d_cosim wrapper |
 | measure/ | Python measurements: raw files, sine fit, searches, the libngspice session |
 | tools/ | gm/ID, switch and window table generators with their tables |
-| signoff/ | the locked limits (copied unchanged), the configuration and the pending list |
+| signoff/ | the locked limits (copied unchanged), the configurations and the pending list |
+| sweeps/ | configurations of the sweeps outside CI |
 | tests/ | pytest tests, test inputs in tests/cases/ (planted faults among them) |
 | doc/ | design review table and design notes |
