@@ -92,8 +92,8 @@ LSB decision, about the 640/641 transition, counted only when the detector
 ended that decision. They gave no figure: at tt and slow the bit-1 decision
 fired within 0.55 LSB of the transition, so its threshold is above 0.45 LSB
 and hides the LSB decision, and at fast the transition lay below its search
-bracket. The set-rule errors and the narrow codes at fast appear to come from the same
-later decisions (design note 1.33).
+bracket. The set-rule errors and the narrow codes at fast appear to come
+from the same later decisions (design note 1.33).
 
 The calibrated ramp codes were 15, 5 and 15 at tt, slow and fast, and 12 to
 16 over the ten samples at tt, with cal_error low in every run. The window
