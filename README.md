@@ -206,14 +206,14 @@ After a step of +0.1 V they were 0.023 LSB (ss_hot_low) and 0.070 and
 
 `make mismatch` runs the calibration bench with ten mismatch samples at slow
 and at fast, and the last-decision bench with ten samples at tt. It was
-started but did not finish within the session. Up to the point recorded here
-(09:55), eight slow samples had ended: all without cal_error, at codes 3 to
-7, with first-decision thresholds of 0.63 to 1.10 LSB. Two samples missed
-the 1 LSB limit (1.102 and 1.008 LSB on the larger side), so the slow corner
-has no margin for mismatch. No fast sample had ended. The last-decision bench
-failed at nominal tt and in the three samples that had ended, each time
-because bit 1 ended a conversion within the search span (129.27 to
-130.41 LSB), as in the clean-clone run. The remaining runs were not
+started but did not finish within the session; what had ended by 10:05 is
+recorded here. All ten slow samples ended without cal_error, at codes 3 to
+7, with first-decision thresholds of 0.49 to 1.10 LSB. Three of them missed
+the 1 LSB limit on the larger side (1.102, 1.008 and 1.008 LSB), so the slow
+corner has no margin for mismatch. No fast sample had ended. The
+last-decision bench failed at nominal tt and in the seven samples that had
+ended, each time because bit 1 ended a conversion within the search span
+(129.12 to 130.45 LSB), as in the clean-clone run. The other runs were not
 recorded.
 
 ## 6 Layout
