@@ -122,8 +122,10 @@ covers it.
        1 LSB on the others.
      - serious
      - Every timed decision now starts from the same comparator state (R10),
-       and the LSB decision's thresholds are measured at three corners in CI
-       against rows of the project's own (R14, R18).
+       and the LSB decision's thresholds are searched at three corners in CI
+       against rows of the project's own (R14, R18). Open: at slow and fast
+       bit 1 fires at about 1 LSB of residue, so the case that the finding
+       names is seen on the drawn core (design note 1.33).
      - last_decision bench; make mismatch (ten samples at tt)
    * - R9
      - The co-simulated logic triples the time points of every conversion
@@ -185,12 +187,18 @@ covers it.
      - The bench searches about the 640 to 641 transition, within a span of
        0.55 LSB, tells from the detector's own outputs which decision ended a
        conversion and fails any conversion that another decision ended.
+       Open: with the drawn core bit 1 fires within the span at tt and slow,
+       and the transition lies outside the bracket at fast, so the rows have
+       no figure (design note 1.33).
      - last_decision bench at three corners in CI; rows last_window_low and
-       last_window_high
+       last_window_high (in signoff/pending)
    * - R15
      - `make sine` failed on a fresh clone for want of a Python package.
      - serious
-     - `make sine` and `make test` install requirements.txt first.
+     - `make sine` and `make test` install requirements.txt first. Open: on
+       a fresh clone `make sine` took 51 minutes, against the 10-minute aim,
+       and exits with status 2 while the sine's agreement row has no model
+       figure.
      - `make sine` on a fresh clone with an empty HOME (README)
    * - R16
      - A window ratio of 1.4 cannot reach 0.3 LSB once the window times the
@@ -216,7 +224,8 @@ covers it.
      - The last_decision bench counts the LSB decision's meta alone, and its
        rows hold the LSB decision's thresholds between 0.1 and 1 LSB at three
        corners in CI. The calibration bench stays on the first decision, and
-       the README says which decision each figure covers.
+       the README says which decision each figure covers. Open: the LSB
+       decision gave no figure, because bit 1 fires first (R14).
      - last_decision bench and rows; make mismatch (last_decision, ten
        samples at tt)
    * - R19

@@ -347,47 +347,50 @@ of that parity is already decided and the next one is not yet enabled.
 -------------------------------------
 
 `option bypass=1` skips the evaluation of devices whose terminal voltages
-have not moved. On the calibration bench at tt, run side by side with the
-default (the ramp DAC drawn, the detector of the schematic), it took 19.6
-against 23.1 CPU minutes and ended at the same code. Its trip point and
-first-decision thresholds were one search step (0.047 LSB) apart, but the
-lower threshold after the supply step moved from 0.539 to 0.680 LSB, three
-steps. A 15% saving does not pay for that, so bypass stays off.
+have not moved. On the calibration bench at tt of commit bc0dbed (the ramp
+DAC drawn, the detector of the schematic), run side by side with and without
+it, bypass took 19.6 against 23.1 CPU minutes and ended at the same code. The
+trip point and first-decision thresholds were one search step (0.047 LSB)
+apart, but the lower threshold after the supply step was 0.539 LSB with
+bypass against 0.680 LSB without, three steps. A 15% saving does not pay for that, so bypass stays off.
 
 1.30 Detector on the drawn comparator
 -------------------------------------
 
 The drawn comparator's flag path took 138 ps at tt against 105 ps on the
 schematic, so the detector's trip path, a copy of the schematic's output
-inverter and flag gate, won the race by about 1.1 tau. The trip path is now
-a copy of the whole output stage, drawn with the comparator's own placement,
-and a small gate load on trip slows it by about 10 ps. Once the ratioed
-start sense (a clocked pull-down against two pull-ups on xp and xn) met the
-extracted integration nodes, its threshold moved with the corner, so startb
-is now precharged while clk is low and pulled down by the sense devices,
-with a weak clocked pull-down as the only help at slow. The ramp no longer
-starts from vss: its capacitor is a MIM whose bottom plate rises with start,
-so the ramp steps up by about a quarter of vdd and the code range covers the
-window at every corner. With both blocks extracted (and the ramp DAC of the
-schematic) the race's fixed parts still differed at tt by -0.57 to -0.93 tau
-over codes 10 to 20 (detector_window: 151 ps on the flag side against 127 to
-112 ps on the trip side), outside the 0.4 tau aim.
+inverter and flag gate, won the race by about 1.1 tau (detector_window at
+tt, drawn comparator, schematic detector). The detector was then reworked:
+the trip path is a copy of the whole output stage, drawn with the
+comparator's own placement, with a small gate load on trip (about 10 ps);
+startb is precharged while clk is low and pulled down by the sense devices,
+with a weak clocked pull-down, in place of a ratioed sense; and the ramp
+capacitor is a MIM whose bottom plate rises with start, so the ramp steps up
+by about a quarter of vdd. The comparisons that chose each of these were not
+recorded. With both blocks extracted and the ramp DAC of the schematic
+(detector_window at tt, slow and fast, working tree of the detector branch
+before its merge in a34cf47), the race's fixed parts still differed at tt by
+-0.57 to -0.93 tau over codes 10 to 20 (151 ps on the flag side against 127
+to 112 ps on the trip side), outside the 0.4 tau aim.
 
 1.31 Window ratio 4/3 too large on the drawn core
 -------------------------------------------------
 
 With the drawn comparator, detector and ramp DAC and K = 4/3, the calibration
 bench gave first-decision thresholds of 0.070 LSB at tt, 0.023 and 0.070 LSB
-at fast and 0.23 LSB at slow, codes 16, 16 and 7. The block figures had
+at fast and 0.23 LSB at slow, codes 16, 16 and 7 (`signoff sim` at the three
+corners of commit a34cf47 with the mirror at 3.9 um). The block figures had
 promised S / tau of 6.3 to 10.2, but the thresholds ask an effective 8.6, 12
-and 13.5, because the trip path's own delay grows as the current falls. The
+and 13.5, probably because the trip path's own delay grows as the current
+falls; this was not simulated apart. The
 ratio is now 6/5, with a diode of ten units joined by two, and the four
 spare corner places of the unit array hold the four new diode units. The
 first drawing of those corners left the right-hand drains off the pbias
 strap, which LVS found. The mirror device was sized for the same unit current
 as before (7.7 uA into ten units), so the codes stay near the middle of the
 range. An earlier step had lowered the unit current by 15% (mirror W 4.59 to
-3.9 um), because the slow search reached code 2 with the drawn comparator.
+3.9 um), because detector_window placed the slow code near 2 with the drawn
+comparator and detector.
 
 1.32 Window against the supply
 ------------------------------
@@ -429,3 +432,16 @@ resolution was 809 ps against 440 to 519 ps at the three corners. The
 arbiter's cross-coupled pair is slowest hot at the low supply, and a tie
 that takes longer than the time left in the decision ends with no answer.
 The case is listed in signoff/pending and has not been mended yet.
+
+1.35 Bench faults met in the channel runs
+-----------------------------------------
+
+A failed search after the supply step made the calibration bench exit, so
+a corner lost its window and calibration figures along with the drift ones.
+The drift search now reports its failure and leaves only the drift rows
+without a figure. Its first version named the caught exception after the
+calibration's own error flag, which Python then unbound, and the bench
+crashed at tt and slow; the clean-clone run was started again after the fix.
+The crossings target also ran mismatch samples at the first crossing,
+because the crossings configuration includes the sample rows, and now passes
+--samples 0.

@@ -236,9 +236,10 @@ def array(cell, grid, trunk):
     for r, (nets, spans, slot, count) in rows.items():
         y_rail = (r + row0) * pitch
         y_bar = y_rail + BAR_RISE
-        gates = [(c + 1) * UNIT_PITCH + 0.3 + UNIT_L / 2 for c in range(COLUMNS) if grid[(r, c)] != "spare"]
-        gates += [drain_x(c) for c in range(COLUMNS) if grid[(r, c)] == "pbias"]
-        hline(cell, MET2, min(gates + [trunk["pbias"]]), max(gates + [trunk["pbias"]]), y_bar)
+        # the strap reaches every gate and the diode units' drain vias
+        reach_x = [(c + 1) * UNIT_PITCH + 0.3 + UNIT_L / 2 for c in range(COLUMNS) if grid[(r, c)] != "spare"]
+        reach_x += [drain_x(c) for c in range(COLUMNS) if grid[(r, c)] == "pbias"]
+        hline(cell, MET2, min(reach_x + [trunk["pbias"]]), max(reach_x + [trunk["pbias"]]), y_bar)
         via_pad(cell, trunk["pbias"], y_bar, MET2, MET3)
         reach["pbias"] = max(reach.get("pbias", y_bar), y_bar)
         for c in range(COLUMNS):
