@@ -123,10 +123,14 @@ xs4     sum    codeb4 drn4   vdd    sky130_fd_pr__pfet_01v8     w=2.52 l=0.15 ad
 * ---- ramp steering -----------------------------------------------------------
 * Standard Vt and long, so sum sits near 1 V and the switch to the ramp stays
 * saturated up to the trip threshold. The two switches match, so sum sits at the
-* same voltage whichever way the current goes.
-xeinn   enb    en     vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ drives one small gate
-xeinp   enb    en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ drives one small gate
+* same voltage whichever way the current goes. The dump switch is driven from
+* enb through a second inverter with a slow pull-up, so that the ramp switch is
+* on before the dump opens and sum never charges on its own when en rises.
+xeinn   enb    en     vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ drives two small gates
+xeinp   enb    en     vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ drives two small gates
+xendn   end    enb    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ fast, so the dump closes soon after the trip
+xendp   end    enb    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ slow, so xon is on before xoff opens as en rises
 xon     iout   enb    sum    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 46 uA at most
-xoff    vss    en     sum    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ matches xon
+xoff    vss    end    sum    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ matches xon
 
 .ends ramp_dac

@@ -154,6 +154,8 @@ def positions():
     for k in range(5):
         at[f"xs{k}"] = at["xpks"] + 2.6 + k * SWITCH_PITCH
     at["xon"] = EDGE - 0.3 - 1.9
+    at["xendp"] = at["xon"] - 2.7
+    at["xendn"] = at["xendp"] + 0.35
     at["xnm"] = at["xpks"] - 0.25
     at["xnd"] = at["xpks"] + 3.25
     trunk = {"pdk": at["xpks"] - 0.45, "pbias": at["xpks"] + 1.2, "sum": at["xs4"] + 1.0}
@@ -259,7 +261,7 @@ def array(cell, grid, trunk):
 
 # ---- periphery ---------------------------------------------------------------------------
 def periphery(cell, at, trunk, left, right):
-    """Code, calibration and enable inverters, select switches, steering pair and bias mirror.
+    """Code, calibration, enable and dump inverters, select switches, steering pair and bias mirror.
 
     PMOS hang below rail 0 with their gate bars at the bottom, NMOS stand above
     the substrate rail with theirs on top, and the channel between holds the
@@ -281,7 +283,8 @@ def periphery(cell, at, trunk, left, right):
                 for k, w in enumerate((0.42, 0.42, 0.63, 1.26, 2.52))]
     steer = finger_row(cell, at["xon"], y0, "p", 4, 0.5, ["off", "on"], {"on": "bottom", "off": "bottom"},
                        implant=False)
-    p_boxes = [inv[0].diff for inv in inverters] + [xpks.diff, steer.diff] + [s.diff for s in switches]
+    xendp = mos(cell, at["xendp"], y0, "p", 0.42, 0.5, 1, gate="bottom", implant=False)
+    p_boxes = [inv[0].diff for inv in inverters] + [xpks.diff, steer.diff, xendp.diff] + [s.diff for s in switches]
     implant(cell, PSDM, p_boxes, 0.125)
 
     # ---- NMOS row ----
@@ -292,7 +295,8 @@ def periphery(cell, at, trunk, left, right):
     # current into the units, which took the slow step error from 0.23 to 0.28.
     xnm = mos(cell, at["xnm"], n_top - 6.47, "n", 6.47, 1, 1, gate="top", implant=False)
     xnd = mos(cell, at["xnd"], n_top - 8.4, "n", 8.4, 1, 1, gate="top", implant=False)
-    n_boxes = [inv[1].diff for inv in inverters] + [xnm.diff, xnd.diff]
+    xendn = mos(cell, at["xendn"], n_top - 0.42, "n", 0.42, 0.15, 1, gate="top", implant=False)
+    n_boxes = [inv[1].diff for inv in inverters] + [xnm.diff, xnd.diff, xendn.diff]
     implant(cell, NSDM, n_boxes, 0.125)
     n_bottom = n_top - 8.4
     y_vss = n_bottom - TAP_GAP - TAP_WIDTH / 2
@@ -319,20 +323,36 @@ def periphery(cell, at, trunk, left, right):
         gate_contact(cell, n.gate_bar["top"])
         vline(cell, MET1, x_gate, middle(p.gate_bar["bottom"])[1], middle(n.gate_bar["top"])[1])
         via_pad(cell, x_gate, tracks[in_slot[k]], MET1, MET2)
-        if inputs[k] != "en":
-            hline(cell, MET2, left, x_gate, tracks[in_slot[k]])
+        hline(cell, MET2, left, x_gate, tracks[in_slot[k]])
         ports[inputs[k]] = (MET2, left + 0.2, tracks[in_slot[k]])
 
         if targets[k] is not None:
             x_to, _ = gate_contact(cell, targets[k].gate_bar["bottom"], tracks[out_slot[k]])
             hline(cell, MET2, x_out, x_to, tracks[out_slot[k]])
 
+    # ---- dump inverter ----
+    # The NMOS sits 0.35 um right of the PMOS, so both drains share one met3 riser
+    # and the input jogs across on met1 at the enb track. The PMOS drain takes its
+    # via above the sum strap.
+    vline(cell, MET1, xendp.columns[0], y0, 0)
+    vline(cell, MET1, xendn.columns[0], n_top, y_vss)
+    x_end = xendp.columns[1]
+    vline(cell, MET1, x_end, y0, y_jog + 0.16)
+    via_pad(cell, x_end, y_jog, MET1, MET3)
+    via_pad(cell, x_end, n_top - 0.21, MET1, MET3)
+    vline(cell, MET3, x_end, y_jog, n_top - 0.21, 0.3)
+    via_pad(cell, x_end, tracks[0], MET2, MET3)
+    x_p, _ = gate_contact(cell, xendp.gate_bar["bottom"], tracks[out_slot[6]])
+    x_n, y_n = gate_contact(cell, xendn.gate_bar["top"])
+    hline(cell, MET1, x_p, x_n, tracks[out_slot[6]], 0.23)
+    vline(cell, MET1, x_n, tracks[out_slot[6]], y_n)
+
     # ---- steering pair ----
     bars = {name: box for name, _, box in steer.bars}
     x_on, _ = gate_contact(cell, bars["on"], tracks[out_slot[6]])
     hline(cell, MET2, inverters[6][0].columns[1], x_on, tracks[out_slot[6]])
     x_off, _ = gate_contact(cell, bars["off"], tracks[0])
-    hline(cell, MET2, left, x_off, tracks[0])
+    hline(cell, MET2, x_end, x_off, tracks[0])
     x_vss, x_sum_col, x_iout = steer.columns
     via_pad(cell, x_iout, y0 + 2, MET1, MET3)
     hline(cell, MET3, x_iout, right + 0.19, y0 + 2, 0.3)
