@@ -47,10 +47,15 @@ test: deps rtl pytest signoff pending
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# The core's short runs fill the cores that the channel's last runs leave
+# idle. Its report follows the channel's.
 signoff: rtl layout
+	@mkdir -p build
 	status=0; \
+	$(SIGNOFF) run signoff/core.toml -j 2 > build/core_signoff.log 2>&1 & core=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
-	$(SIGNOFF) run signoff/core.toml || status=1; \
+	wait $$core || status=1; \
+	cat build/core_signoff.log; \
 	exit $$status
 
 pending:

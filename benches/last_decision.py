@@ -17,9 +17,9 @@ TRIP_SPAN = 3.0
 TRIP_STEPS = 7
 CODE = 641
 TRANSITION_SPAN = (128.25, 129.75) # from the trip point, ideal 129
-TRANSITION_STEPS = 6               # 0.02 LSB bracket
+TRANSITION_STEPS = 5               # 0.05 LSB bracket
 LAST_SPAN = 0.55
-LAST_STEPS = 5                     # 0.02 LSB bracket
+LAST_STEPS = 4                     # 0.03 LSB bracket, against limits 0.9 LSB apart
 
 
 def main():

@@ -10,7 +10,7 @@
 .param w_in_n   = {2*k + 0.4}
 .param w_in_p   = {4*k + 0.8}
 .param w_ref    = {max(0.42, 3.5*k)}
-.param w_gnd    = {max(0.42, 0.4*k)}
+.param w_gnd    = {max(0.42, 0.65*k)}
 .param w_cm     = {0.6*k + 0.3}
 .param w_smp_p  = {max(0.42, 0.5*k)}
 .param w_smp_n  = {max(0.42, 0.25*k)}
@@ -29,9 +29,11 @@ xmip    vin   smpb  bot   vrefp sky130_fd_pr__pfet_01v8_lvt w={w_in_p} l=0.35 ad
 * ---- reference paths ------------------------------------------------------------
 * The rising side set the settling at slow, so the vrefp path has 200 Ohm, not
 * 300. The NMOS paths lose mobility when hot and are sized for 300 Ohm at ss,
-* 1.62 V, 125 C.
+* 1.62 V, 125 C, but the vss path is wider still. The comparator's common-mode
+* kick reaches every bottom plate, and at fast a softer vss path left the down
+* plates 4 mV above the up plates, which later decisions saw as 0.7 LSB.
 xmref   bot   upb   vrefp vrefp sky130_fd_pr__pfet_01v8     w={w_ref}  l=0.15 ad={0.29*w_ref} as={0.29*w_ref} pd={2*(w_ref+0.29)} ps={2*(w_ref+0.29)}         $ 3.5k um, 10.9 kOhm um at 1.2 V, 198 Ohm
-xmgnd   bot   dng   vss   vss   sky130_fd_pr__nfet_01v8     w={w_gnd}  l=0.15 ad={0.29*w_gnd} as={0.29*w_gnd} pd={2*(w_gnd+0.29)} ps={2*(w_gnd+0.29)}         $ 0.4k um, 740 Ohm um at 0 V, 117 Ohm
+xmgnd   bot   dng   vss   vss   sky130_fd_pr__nfet_01v8     w={w_gnd}  l=0.15 ad={0.29*w_gnd} as={0.29*w_gnd} pd={2*(w_gnd+0.29)} ps={2*(w_gnd+0.29)}         $ 0.65k um, 740 Ohm um at 0 V, 71 Ohm at slow
 
 * A pfet_01v8 of equal width would add at most 0.7 % (fast) to the conductance
 * at 0.6 V, so the vcm path is this NMOS alone.

@@ -445,3 +445,47 @@ crashed at tt and slow; the clean-clone run was started again after the fix.
 The crossings target also ran mismatch samples at the first crossing,
 because the crossings configuration includes the sample rows, and now passes
 --samples 0.
+
+1.36 Later decisions: ramp pedestal and kickback through the DAC switches
+--------------------------------------------------------------------------
+
+The errors of note 1.33 had two causes, both absent from the first decision,
+which follows a long reset with every bottom plate at vcm. They were found by
+simulating single conversions of the channel (the conversion bench's deck of
+the clean-clone run of 8626a37, extracted core, driven through
+measure/channel.py with the comparator, detector, ramp DAC and bottom-plate
+nodes saved), then repeating them with the two fixes edited into that
+netlist. These runs were made outside the repository and are not reproduced
+by a make target.
+
+The first cause was in the ramp DAC. When en rose at the end of a reset, the
+dump switch opened one inverter delay before the ramp switch closed, so the
+unit current charged sum for a moment and that charge then spilled into the
+ramp. After the 1.8 ns reset between decisions at fast the ramp started at
+0.40 V against 0.33 V after a long reset, and the detector's trip came 60 to
+80 ps (about 1.5 tau) early on every later decision; at slow the ramp
+started at 0.20 V against 0.16 V. The dump switch is now driven from enb
+through a second inverter with a slow pull-up (0.42/0.5 um), so the ramp
+switch closes first. The ramp then started within 4 mV of the long-reset
+level at fast. A pull-up of 0.84/0.15 um left 22 mV at fast and 6 mV at
+slow, and 0.42/1 um undershot by 33 mV at fast.
+
+The second cause was the comparator's common-mode kickback. As the tail
+rises, the input pair's gate charge lifts both top plates by about 70 mV
+within 200 ps at fast, and every bottom plate follows by 30 to 35 mV before
+its switch pulls it back. At fast the plates held by the vss switches rose
+4.4 mV more than those held at vrefp, and since the two sides hold opposite
+bit states, the difference reached the comparator as a differential step
+that shrank the residue by 0.7 LSB during integration. The residue at the
+LSB decision fell from 0.82 to 0.10 LSB, which is why codes 511 and 512 were
+0.48 LSB wide at fast and bit 1 fired at a residue of 1.7 LSB. The vss
+switches are now 0.65k um wide instead of 0.4k um. At fast the up and down
+plates then rose within 2.5 mV of each other, the other way round, and the
+residue fell by 0.07 LSB, and at tt and slow, where the kick is smaller and slower, the change
+stayed below 0.05 LSB with either width. A narrower vss switch (0.24k um)
+and a wider vrefp switch (5.8k um) were also tried at fast and left 0.3 and
+0.7 LSB. The comparator alone, on a resistive source, showed no dependence
+on the previous decisions (decision time at 0.8 LSB 672 ps after a long reset,
+after eight decisions of the same sign and after eight of alternating sign).
+Top-plate leakage, the first candidate of note 1.33, was 70 pA at fast, far
+too small to matter.
