@@ -123,9 +123,13 @@ covers it.
      - serious
      - Every timed decision now starts from the same comparator state (R10),
        and the LSB decision's thresholds are searched at three corners in CI
-       against rows of the project's own (R14, R18). Open: at slow and fast
-       bit 1 fires at about 1 LSB of residue, so the case that the finding
-       names is seen on the drawn core (design note 1.33).
+       against rows of the project's own (R14, R18). The drawn core showed
+       the case: bit 1 fired at about 1 LSB of residue at slow and fast
+       (design note 1.33). Two causes were found and mended. The ramp DAC's
+       steering left a higher ramp after a short reset, and the comparator's
+       common-mode kick reached the two DAC sides unequally through the
+       bottom-plate switches (design note 1.36). Open: the LSB decision's
+       own thresholds still have no figure (R14).
      - last_decision bench; make mismatch (ten samples at tt)
    * - R9
      - The co-simulated logic triples the time points of every conversion
@@ -187,9 +191,10 @@ covers it.
      - The bench searches about the 640 to 641 transition, within a span of
        0.55 LSB, tells from the detector's own outputs which decision ended a
        conversion and fails any conversion that another decision ended.
-       Open: with the drawn core bit 1 fires within the span at tt and slow,
-       and the transition lies outside the bracket at fast, so the rows have
-       no figure (design note 1.33).
+       Open: the rows have no figure. At tt the LSB decision still fires
+       0.55 LSB above the transition, which lies 0.7 LSB above its ideal
+       place, at slow bit 1 fires within the span, and at fast the transition
+       lies above the bracket (design notes 1.33 and 1.36).
      - last_decision bench at three corners in CI; rows last_window_low and
        last_window_high (in signoff/pending)
    * - R15
@@ -225,7 +230,7 @@ covers it.
        rows hold the LSB decision's thresholds between 0.1 and 1 LSB at three
        corners in CI. The calibration bench stays on the first decision, and
        the README says which decision each figure covers. Open: the LSB
-       decision gave no figure, because bit 1 fires first (R14).
+       decision gave no figure (R14).
      - last_decision bench and rows; make mismatch (last_decision, ten
        samples at tt)
    * - R19

@@ -489,3 +489,16 @@ on the previous decisions (decision time at 0.8 LSB 672 ps after a long reset,
 after eight decisions of the same sign and after eight of alternating sign).
 Top-plate leakage, the first candidate of note 1.33, was 70 pA at fast, far
 too small to matter.
+
+With both fixes in the repository (`signoff sim` of the conversion,
+last_decision and dac_settle benches at the three corners, on the tree of
+commit 4874165), the conversion bench found no code error at any corner, and
+codes 511 and 512 were 1.086, 0.964 and 1.208 LSB wide at tt, slow and fast.
+DAC settling became 0.705, 1.485 and 0.455 ns. The LSB decision is still not
+measured. At tt the 640/641 transition lay 0.7 LSB above its ideal place and
+the LSB decision still fired 0.55 LSB above it. At slow bit 1 fired 0.55 LSB
+above the transition, where its residue is about 0.47 LSB, which matches a
+threshold near the first decision's 0.63 to 0.68 LSB. At fast the transition
+lay more than 0.75 LSB above its ideal place, outside the bracket. The late
+transition at tt and fast points to a further error of the later decisions
+on this code path that has not been isolated.
