@@ -38,7 +38,7 @@ ramp DAC are drawn (layout/), and every bench simulates their extraction.
 The table below gives every row of signoff/ovemeta.toml and
 signoff/core.toml at the three corners of the locked limits (tt: 1.8 V,
 27 C; slow: ss, 1.62 V, -40 C; fast: ff, 1.98 V, 125 C). All figures come
-from one clean-clone run of `.ci/run` of commit 8626a37 on 2026-12-25
+from one clean-clone run of `.ci/run` of commit 4874165 on 2026-12-25
 (8 cores, HOME empty). The channel benches (sine, conversion, calibration,
 last_decision) simulate the extracted comparator, detector and ramp DAC, the
 schematic DAC, switches and decaps, and the kit cells of the sequencer as
@@ -49,22 +49,22 @@ signoff/pending with its reason.
 
 | Row | Figure | Limit | tt | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| channel_typical | sine error at tt | max 2 LSB | 0.774 |  |  | sine | channel |
-| sine_error | sine error | max 2 LSB | 0.774 | 0.936 | 1.626 | sine | channel |
-| power | total power, 8 MS/s | max 0.5 mW | 0.372 | (0.257) | (0.512) | sine | channel |
-| conversion_time | longest conversion | max 90 ns | 43.4 | 52.2 | 29.9 | conversion | channel |
-| window_low | smaller threshold, first decision | min 0.1 LSB | 0.352 | 0.633 | 0.211 | calibration | channel |
-| window_high | larger threshold, first decision | max 1 LSB | 0.398 | 0.680 | 0.258 | calibration | channel |
-| window_low_mismatch | least of 10 samples at tt, first decision | min 0.1 LSB | 0.305 |  |  | calibration | channel |
-| window_high_mismatch | greatest of 10 samples at tt, first decision | max 1 LSB | 0.586 |  |  | calibration | channel |
+| channel_typical | sine error at tt | max 2 LSB | 0.160 |  |  | sine | channel |
+| sine_error | sine error | max 2 LSB | 0.160 | 0.900 | 0.796 | sine | channel |
+| power | total power, 8 MS/s | max 0.5 mW | 0.400 | (0.269) | (0.604) | sine | channel |
+| conversion_time | longest conversion | max 90 ns | 43.3 | 57.9 | 33.5 | conversion | channel |
+| window_low | smaller threshold, first decision | min 0.1 LSB | 0.398 | 0.586 | 0.258 | calibration | channel |
+| window_high | larger threshold, first decision | max 1 LSB | 0.398 | 0.633 | 0.258 | calibration | channel |
+| window_low_mismatch | least of 10 samples at tt, first decision | min 0.1 LSB | 0.211 |  |  | calibration | channel |
+| window_high_mismatch | greatest of 10 samples at tt, first decision | max 1 LSB | 0.539 |  |  | calibration | channel |
 | calibration_time | reset release to cal_done | max 2 us | 1.732 | 1.732 | 1.732 | calibration | channel |
-| set_rule_bit | codes more than a step from ideal near the detector edge | max 0 | 0 | **1** | **3** | conversion | channel |
-| code_511_width | width of code 511 | 0.5 to 1.5 LSB | 1.086 | 0.964 | **0.477** | conversion | channel |
-| code_512_width | width of code 512 | 0.5 to 1.5 LSB | 1.086 | 0.964 | **0.477** | conversion | channel |
+| set_rule_bit | codes more than a step from ideal near the detector edge | max 0 | 0 | 0 | 0 | conversion | channel |
+| code_511_width | width of code 511 | 0.5 to 1.5 LSB | 1.086 | 0.964 | 1.208 | conversion | channel |
+| code_512_width | width of code 512 | 0.5 to 1.5 LSB | 1.086 | 0.964 | 1.208 | conversion | channel |
 | last_window_low | smaller threshold, LSB decision | min 0.1 LSB | **none** | **none** | **none** | last_decision | channel |
 | last_window_high | larger threshold, LSB decision | max 1 LSB | **none** | **none** | **none** | last_decision | channel |
-| drift_window_low | smaller first-decision threshold after a 0.1 V step | min 0.1 LSB | **none** | **none** | 0.680 | calibration | channel |
-| drift_window_high | larger first-decision threshold after a 0.1 V step | max 1 LSB | **none** | **none** | 0.680 | calibration | channel |
+| drift_window_low | smaller first-decision threshold after a 0.1 V step | min 0.1 LSB | **none** | **0.023** | 0.680 | calibration | channel |
+| drift_window_high | larger first-decision threshold after a 0.1 V step | max 1 LSB | **none** | 0.070 | 0.680 | calibration | channel |
 | noise_stretch, comparator_noise | comparator noise (.noise estimate) | max 0.35, 0.25 LSB rms | 0.0446 | 0.0331 | 0.0576 | noise | comparator extracted |
 | comparator_decision, decision_1lsb | comparator, 1 LSB decision | max 1.5 ns | 0.773 | 1.191 | 0.679 | comparator_decision | extracted |
 | comparator_first_decision | first against later decision, 1 LSB | within 0.3 tau | -0.008 | 0.001 | -0.026 | comparator_decision | extracted |
@@ -73,27 +73,30 @@ signoff/pending with its reason.
 | detector_timeout | stalled decisions, of two, ended by meta | min 2 | 2 | 2 | 2 | detector_race | extracted |
 | ramp_steps, ramp_monotonic | largest ramp code step error | max 0.5 units | 0.037 | 0.181 | 0.051 | ramp_steps | extracted |
 | input_switch | 16-unit input switch | max 300 Ohm | 108 | 285 | 67.4 | switch_ron | schematic |
-| dac_settling | DAC settling to 0.5 LSB | max 2 ns | 0.845 | 1.425 | 0.755 | dac_settle | schematic |
+| dac_settling | DAC settling to 0.5 LSB | max 2 ns | 0.705 | 1.485 | 0.455 | dac_settle | schematic |
 | logic_bench, logic_reset | logic bench failures, unknowns after reset | max 0 | 0, 0 |  |  | logic | RTL |
 
 The rows of the behavioural model (sndr, sndr_mismatch, agreement and the
 stretch SNDR) and of the OpenROAD flow are not built yet and stand in
 signoff/pending. The run ended with SIGNOFF PASS for the drawn core, whose
-planted layout fault was caught by LVS, and with SIGNOFF FAIL for the channel,
-because five missed rows (set_rule_bit, the two code widths and the two
-last-decision rows) were not yet on the pending list. They were added after
-the run, with no other change to the configuration than the order of the
-benches (commit 448bbbc).
+planted layout fault was caught by LVS, and with SIGNOFF OPEN for the
+channel, whose failing rows all stand in signoff/pending.
 
 Each window figure covers one decision. window_low, window_high, their
 mismatch rows and the drift rows are the first (MSB) decision, searched about
 the trip point after calibration. last_window_low and last_window_high are the
 LSB decision, about the 640/641 transition, counted only when the detector
-ended that decision. They gave no figure: at tt and slow the bit-1 decision
-fired within 0.55 LSB of the transition, so its threshold is above 0.45 LSB
-and hides the LSB decision, and at fast the transition lay below its search
-bracket. The set-rule errors and the narrow codes at fast appear to come
-from the same later decisions (design note 1.33).
+ended that decision. They still give no figure. At tt the LSB decision fired
+0.55 LSB above the transition, which lay 0.7 LSB above its ideal place, at
+slow bit 1 fired within the search span, with a threshold near the first
+decision's, and at fast the transition lay above the search bracket (design
+notes 1.33 and 1.36). Two faults of the later decisions were found and
+mended in this revision: the ramp started higher after the short reset
+between decisions, and the comparator's common-mode kick reached the two DAC
+sides unequally through the bottom-plate switches. Since then the set rule
+gave no code error and codes 511 and 512 stay within 0.5 to 1.5 LSB at every
+corner, where slow and fast had failed in the run of commit 8626a37 (one and
+three code errors, codes 0.48 LSB wide at fast).
 
 The calibrated ramp codes were 15, 5 and 15 at tt, slow and fast, and 12 to
 16 over the ten samples at tt, with cal_error low in every run. The window
@@ -102,12 +105,13 @@ cal_done rises, and ramp_steps measured 1.19, 1.16 and 1.19 on the drawn DAC.
 
 The window follows the supply far more than the comparator does (design note
 1.32). A step of -0.1 V after calibration left the detector firing 1.48 LSB
-from the trip point at tt, a step of +0.1 V left it silent at the trip point at
-slow, and at fast -0.1 V moved both thresholds from 0.21 and 0.26 to
-0.68 LSB. One calibration therefore covers a supply drift of a few tens of
+from the trip point at tt, a step of +0.1 V at slow moved the thresholds from
+0.59 and 0.63 to 0.023 and 0.070 LSB, and at fast -0.1 V moved both from
+0.26 to 0.68 LSB. One calibration therefore covers a supply drift of a few tens of
 millivolts only, an estimate from these three steps and not a measured
 figure, and a recalibration is a pulse of rst_n. For temperature, the calibrated
-code at ss and 1.62 V was 5 at -40 C and 2 at 125 C (crossings below), a
+code at ss and 1.62 V was 5 at -40 C and 2 at 125 C (crossings of the earlier
+design below), a
 current change of about 13% over 165 C. With the effective S / tau of about
 8.6 at slow, a calibration that is left in place moves the thresholds by a
 factor of about 1.3 for 40 C of drift, upwards when the die heats. This is
@@ -134,10 +138,11 @@ layout/. `make mismatch` and `make crossings` are the sweeps outside CI.
 
 `make sine` was run on a fresh clone of commit 8626a37 with an empty HOME,
 beside ten other simulations. It installed the packages, built the library
-and the layout, and converted the sine with the same result as section 2
-(0.774 LSB, 0.372 mW) in 51 minutes of wall time and 38 CPU minutes, far
+and the layout, and converted the sine with the result of that commit's CI
+run (0.774 LSB, 0.372 mW) in 51 minutes of wall time and 38 CPU minutes, far
 above the 10-minute aim. It then ended with exit status 2, because the sine
-bench's agreement row has no figure until the behavioural model is built.
+bench's agreement row has no figure until the behavioural model is built. It
+was not run again on the design of section 2.
 
 ## 4 Simulation cost
 
@@ -148,37 +153,37 @@ thresholds, so every channel bench sets trtol 1 explicitly, and the cost came
 down through the sequencer (1160 to 690 transistors) and through searches
 that end right after the decision that they probe. The sine bench of the
 first cut took 1440 to 1580 accepted time points a conversion period at tt.
-In the run of section 2 it took 1130 to 1410 a conversion period, and 310 to
-350 a period during the calibration trials, which end after their first
+In the run of section 2 it took 1285 to 1571 a conversion period, and 314 to
+353 a period during the calibration trials, which end after their first
 decision. The table gives the time that each run logged ("Total elapsed
 time"), with every core of the machine busy. For a one-thread run that holds
 a core, it is close to its CPU time.
 
 | Bench | Runs | CPU minutes a run | CPU minutes in all |
 |---|---|---|---|
-| sine | tt, slow, fast | 33.4, 32.2, 29.8 | 95.4 |
-| conversion | tt, slow, fast | 37.8, 35.5, 37.3 | 110.6 |
-| calibration | tt, slow, fast | 21.0, 19.5, 25.7 | 66.1 |
-| calibration | 10 samples at tt | 14.2 to 18.9 | 157.8 |
-| last_decision | tt, slow, fast (each stopped at its failed search) | 24.8, 22.6, 12.1 | 59.5 |
-| block benches, logic, drawn core (DRC, LVS, extraction, faults) | | | about 69 |
+| sine | tt, slow, fast | 36.1, 35.1, 34.4 | 105.5 |
+| conversion | tt, slow, fast | 37.2, 36.8, 38.5 | 112.5 |
+| calibration | tt, slow, fast | 22.6, 26.3, 23.2 | 72.1 |
+| calibration | 10 samples at tt | 13.5 to 15.8 | 143.9 |
+| last_decision | tt, slow, fast (each stopped at its failed search) | 20.6, 20.0, 11.7 | 52.3 |
+| block benches, logic, drawn core (DRC, LVS, extraction, faults) | | | about 30 |
 
-The whole `.ci/run` took 81 minutes of wall time on 8 cores (07:17 to
-08:38) and 559 CPU minutes (user time of its process tree). Niced sweeps ran
-beside it and took CPU time only where the run left a core idle. In that run
-the three last_decision runs started last, after the ten samples, and ended
-the run on three cores. The bench order now starts them with the sine and
-conversion runs, which puts the run near 559 / 8 = 70 minutes plus the
-shortest tail, an estimate that has not been run. Both are above the
-60-minute bar and the 30-minute aim of the plan, and a working last-decision
-search, whose runs here stopped early, would add several tens of CPU minutes.
+The whole `.ci/run` took 71 minutes of wall time on 8 cores (13:35 to
+14:46) and 516 CPU minutes (user time of its process tree), with no other
+simulation on the machine. signoff started the last_decision runs after the
+ten samples, so they ended the run on three cores. The signoff target runs
+the core's configuration with two workers beside the channel's, where it
+fills cores that the channel's last runs leave idle. The run is above the
+60-minute bar and the 30-minute aim of the plan, and a last-decision search
+that runs to its end would add an estimated 15 to 20 CPU minutes a corner.
 
 ## 5 Sweeps outside CI
 
 The sweeps run the commands of `make crossings` and `make mismatch` on the
-design of section 2 (commit 448bbbc, whose circuits and benches are those of
-8626a37), with two to four runs at a time beside the clean-clone run and
-each other. Their figures are from the same netlists as the channel rows.
+design of commit 448bbbc (circuits and benches of 8626a37), with two to four
+runs at a time beside a clean-clone run and each other. They were not
+repeated after the ramp DAC's steering and the DAC's vss switches changed
+(design note 1.36), so they describe the earlier design.
 
 The crossings ran each block's shortest bench at ss, 1.62 V, 125 C
 (ss_hot_low), ff, 1.62 V, 125 C (ff_hot_low), ff, 1.98 V, -40 C
