@@ -502,3 +502,19 @@ threshold near the first decision's 0.63 to 0.68 LSB. At fast the transition
 lay more than 0.75 LSB above its ideal place, outside the bracket. The late
 transition at tt and fast points to a further error of the later decisions
 on this code path that has not been isolated.
+
+The late 640/641 transition has the same kind of cause. A conversion at
+129.5 LSB with the detector off, simulated as above on the netlists of the
+clean-clone run of 4874165, showed the LSB decision's residue of -0.43 LSB
+at the clock edge turn to +0.25 LSB within 200 ps at tt, and -0.27 to
++0.19 LSB at fast, while the bit-1 residue rose by 0.56 LSB. The kick
+differs between an up plate and a down plate by some millivolts, and each
+decided bit holds one side up and the other down. The differential step is
+therefore the sum of the bit weights signed by their states. On the 512 path
+(1000000000) bit 8 is opposed by bits 7 to 0 and the sum nearly cancels,
+which is why the conversion bench's widths came right with the wider vss
+switches. On the 640 path (1010000000) eight units are left over, and the
+step stays near 0.6 LSB. Balancing the two switch types cannot remove this
+at every corner. The remedies are a smaller common-mode kick at the top
+plates (neutralization of the input pair's gate charge) or stiffer bottom
+plates on both paths; neither has been tried.
