@@ -96,7 +96,9 @@ between decisions, and the comparator's common-mode kick reached the two DAC
 sides unequally through the bottom-plate switches. Since then the set rule
 gave no code error and codes 511 and 512 stay within 0.5 to 1.5 LSB at every
 corner, where slow and fast had failed in the run of commit 8626a37 (one and
-three code errors, codes 0.48 LSB wide at fast).
+three code errors, codes 0.48 LSB wide at fast). The kick still moves the LSB
+decision's residue by about 0.6 LSB on the 640 path, whose bit states do not
+cancel as those of the 512 path do, and this is the late transition above.
 
 The calibrated ramp codes were 15, 5 and 15 at tt, slow and fast, and 12 to
 16 over the ten samples at tt, with cal_error low in every run. The window
