@@ -481,8 +481,8 @@ LSB decision fell from 0.82 to 0.10 LSB, which is why codes 511 and 512 were
 0.48 LSB wide at fast and bit 1 fired at a residue of 1.7 LSB. The vss
 switches are now 0.65k um wide instead of 0.4k um. At fast the up and down
 plates then rose within 2.5 mV of each other, the other way round, and the
-residue fell by 0.07 LSB, and at tt and slow, where the kick is smaller and slower, the change
-stayed below 0.05 LSB with either width. A narrower vss switch (0.24k um)
+residue fell by 0.07 LSB. At tt and slow, where the kick is smaller and
+slower, the change stayed below 0.05 LSB with either width. A narrower vss switch (0.24k um)
 and a wider vrefp switch (5.8k um) were also tried at fast and left 0.3 and
 0.7 LSB. The comparator alone, on a resistive source, showed no dependence
 on the previous decisions (decision time at 0.8 LSB 672 ps after a long reset,
@@ -499,9 +499,7 @@ measured. At tt the 640/641 transition lay 0.7 LSB above its ideal place and
 the LSB decision still fired 0.55 LSB above it. At slow bit 1 fired 0.55 LSB
 above the transition, where its residue is about 0.47 LSB, which matches a
 threshold near the first decision's 0.63 to 0.68 LSB. At fast the transition
-lay more than 0.75 LSB above its ideal place, outside the bracket. The late
-transition at tt and fast points to a further error of the later decisions
-on this code path that has not been isolated.
+lay more than 0.75 LSB above its ideal place, outside the bracket.
 
 The late 640/641 transition has the same kind of cause. A conversion at
 129.5 LSB with the detector off, simulated as above on the netlists of the
