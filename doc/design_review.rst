@@ -201,9 +201,9 @@ covers it.
      - `make sine` failed on a fresh clone for want of a Python package.
      - serious
      - `make sine` and `make test` install requirements.txt first. Open: on
-       a fresh clone `make sine` took 51 minutes, against the 10-minute aim,
-       and exits with status 2 while the sine's agreement row has no model
-       figure.
+       a fresh clone of 704b752 `make sine` took 49 minutes (37 CPU
+       minutes), against the 10-minute aim, and exits with status 2 while
+       the sine's agreement row has no model figure.
      - `make sine` on a fresh clone with an empty HOME (README)
    * - R16
      - A window ratio of 1.4 cannot reach 0.3 LSB once the window times the
@@ -219,8 +219,10 @@ covers it.
      - The CPU budget does not close while the co-simulation holds the step.
      - serious
      - Partly. The sequencer and the searches were cut (R9), and bypass was
-       tried and left off (design note 1.29). Open: the whole CI exceeds the
-       60-minute bar, and the figures stand in the README.
+       tried and left off (design note 1.29). Gear integration and trtol 2
+       were tried and left off, the first for more points and the second for
+       0.14 LSB of threshold error (design note 1.37). Open: the whole CI
+       exceeds the 60-minute bar, and the figures stand in the README.
      - CPU time of each bench and the CI wall time in the README
    * - R18
      - Later decisions are not judged by the locked window rows, and a

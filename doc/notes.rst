@@ -516,3 +516,45 @@ step stays near 0.6 LSB. Balancing the two switch types cannot remove this
 at every corner. The remedies are a smaller common-mode kick at the top
 plates (neutralization of the input pair's gate charge) or stiffer bottom
 plates on both paths; neither has been tried.
+
+1.37 Simulation cost against accuracy
+-------------------------------------
+
+The channel's cost was looked at once more, on the netlists of the
+clean-clone run of 4874165 (extracted core). The sine bench at tt spent 78%
+of its time in device evaluation, 8% in factoring the matrix of 8116
+equations, and 30% of its 45524 time points were rejected. The kit's FET
+models have rbodymod = 1 and drain and source resistance, so each of the
+channel's 1466 transistors adds five internal nodes. During a conversion the
+accepted points lie about 28 ps apart from the first decision to the last,
+with no quiet stretch, because some 25 edges follow one another in every
+decision (comparator, detector, arbiter, sequencer, switch drivers and the
+settling delay). Three ways to fewer points were tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - Result
+   * - Gear integration in place of the trapezoidal rule
+     - sine deck at tt to 0.6 us, calibration logic present with its code
+       held (three conversions), ngspice -b
+     - 9107 accepted and 4063 rejected points against 6147 and 2707, 405 s
+       against 275 s
+   * - trtol 2 in place of 1
+     - calibration bench at tt without the supply step, `signoff sim`
+     - 19% fewer points, same trip point and upper threshold (0.398 LSB),
+       lower threshold 0.258 against 0.398 LSB
+   * - reltol 2.5e-4 in place of 1e-3, trtol 1 (a tighter reference)
+     - the same bench and corner
+     - about three times the time a conversion, upper threshold about
+       0.49 LSB (0.445 fired, 0.492 did not), lower threshold between 0.398
+       and 0.492 LSB; the run was lost to the memory limit before its last
+       probe
+
+The thresholds therefore carry a numerical error of about 0.1 LSB at the
+project's tolerances, which is well inside the window limits at tt (0.398
+against 0.1 and 1 LSB) but is larger than the searches' 0.05 LSB step.
+trtol 2 adds 0.14 LSB of error on one side for a saving of a fifth, so
+every channel bench stays at trtol 1, and the cost of CI stays as measured.

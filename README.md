@@ -138,13 +138,13 @@ gdstk, klayout) first, so they work on a fresh clone with an empty HOME.
 GDS of the drawn blocks under build/layout/ and refreshes their pictures in
 layout/. `make mismatch` and `make crossings` are the sweeps outside CI.
 
-`make sine` was run on a fresh clone of commit 8626a37 with an empty HOME,
-beside ten other simulations. It installed the packages, built the library
-and the layout, and converted the sine with the result of that commit's CI
-run (0.774 LSB, 0.372 mW) in 51 minutes of wall time and 38 CPU minutes, far
-above the 10-minute aim. It then ended with exit status 2, because the sine
-bench's agreement row has no figure until the behavioural model is built. It
-was not run again on the design of section 2.
+`make sine` was run on a fresh clone of commit 704b752 with an empty HOME,
+on a machine shared with up to twenty other simulations. It installed the
+packages, built the library and the layout, and converted the sine with the
+result of the CI run of section 2 (0.160 LSB, 0.400 mW) in 49 minutes of wall
+time and 37 CPU minutes, far above the 10-minute aim. It then ended with exit
+status 2, because the sine bench's agreement row has no figure until the
+behavioural model is built.
 
 ## 4 Simulation cost
 
@@ -178,6 +178,13 @@ the core's configuration with two workers beside the channel's, where it
 fills cores that the channel's last runs leave idle. The run is above the
 60-minute bar and the 30-minute aim of the plan, and a last-decision search
 that runs to its end would add an estimated 15 to 20 CPU minutes a corner.
+
+Gear integration took half as many points again as the trapezoidal rule,
+and trtol 2 saved a fifth of the points but moved the lower first-decision
+threshold at tt from 0.398 to 0.258 LSB. A run with reltol tightened fourfold
+put the upper threshold near 0.49 LSB against 0.398, so the window figures
+carry about 0.1 LSB of numerical error at the project's tolerances (design
+note 1.37).
 
 ## 5 Sweeps outside CI
 
