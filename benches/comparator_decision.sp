@@ -70,6 +70,24 @@ rinn    srcn   inn    100
 cdacp   inp    0      1.6p
 cdacn   inn    0      1.6p
 
+* ---- kick fixture ------------------------------------------------------------------
+* A second comparator, with its own supply and clock buffer, faces a source like
+* the DAC: 1.65 pF to a bottom plate held through 100 Ohm, the RC of the
+* bottom-plate switches. The top plates keep their level through 1 MOhm, far
+* slower than the 200 ps over which the kick is taken.
+vkick   vddk   0      {vdd}
+vbotp   holdp  0      {vcm + lsb/2}
+vbotn   holdn  0      {vcm - lsb/2}
+rbotp   holdp  botp   100
+rbotn   holdn  botn   100
+cmimp   botp   topp   1.65p
+cmimn   botn   topn   1.65p
+rtopp   holdp  topp   1meg
+rtopn   holdn  topn   1meg
+rclkk   clksrc clkink 50
+xclkbk  clkink 0 0 vdd vdd clkk sky130_fd_sc_hd__buf_4
+xkick   topp topn clkk koutp koutn kflag kxp kxn vddk 0 comparator
+
 * ---- comparator and its loads -----------------------------------------------------
 xdut    inp inn clk outp outn flag intp intn vddc 0 comparator
 xloadp1 outp 0 0 vdd vdd nc1 sky130_fd_sc_hd__inv_2
@@ -81,7 +99,7 @@ xloadf  flag 0 0 vdd vdd nc5 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save clk flag outp i(vcmp) v(diff) xdut.tail intp intn
+save clk flag outp i(vcmp) v(diff) xdut.tail intp intn clkk topp topn botp botn
 tran 5p $&stop
 
 * ---- per-cycle measures ---------------------------------------------------------------
@@ -191,8 +209,39 @@ let quiet_to   = firstn - 10n
 meas tran quiet integ i(vcmp) from=$&quiet_from to=$&quiet_to
 let reset_current_na = -1e9 * quiet / 50n
 
+* ---- common-mode kick -------------------------------------------------------------------------
+* The fixture's top plates 200 ps after clk rises, after the long and the short
+* reset of the first pair. kick_mv is their common-mode step and kick_held_mv
+* the part of it held on the DAC (top less bottom), each the larger of the two.
+let kick_top    = (v(topp) + v(topn)) / 2
+let kick_bottom = (v(botp) + v(botn)) / 2
+let kick_steps  = vector(2)
+let kick_helds  = vector(2)
+let k = 0
+while k < 2
+  let start = pair_edges[k] - 0.5n
+  meas tran kedge when v(clkk)=$&half rise=1 td=$&start
+  let later = kedge + 200p
+  meas tran top_before    find kick_top    at=$&kedge
+  meas tran top_after     find kick_top    at=$&later
+  meas tran bottom_before find kick_bottom at=$&kedge
+  meas tran bottom_after  find kick_bottom at=$&later
+  let kick_steps[k] = top_after - top_before
+  let kick_helds[k] = (top_after - bottom_after) - (top_before - bottom_before)
+  let k = k + 1
+end
+let kick_mv      = 1e3 * kick_steps[0]
+let kick_held_mv = 1e3 * kick_helds[0]
+if abs(kick_steps[1]) gt abs(kick_steps[0])
+  let kick_mv = 1e3 * kick_steps[1]
+end
+if abs(kick_helds[1]) gt abs(kick_helds[0])
+  let kick_held_mv = 1e3 * kick_helds[1]
+end
+
 print t_1lsb_ns t_4lsb_ns t_fs_ns skew_ps tau_ps t0_ns reset_ns energy_pj common_ns sign_errors
 print t_first_ns first_shift_ps first_shift_tau tail_long_v tail_short_v reset_current_na
+print kick_mv kick_held_mv
 
 * ---- offset search ---------------------------------------------------------------------------
 * Bisection on the first decision, whose own input is zero, through vtrim.

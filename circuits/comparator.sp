@@ -17,6 +17,17 @@ xclamp  tail   clkb   vss    vss    sky130_fd_pr__nfet_01v8     w=2   l=0.15 nf=
 xinp    xn     inp    tail   vdd    sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5  nf=10 ad=17.4 as=20.88 pd=122.9  ps=147.48   $ VSG 0.83 V at slow, sigma(Vth) 1.4 mV
 xinn    xp     inn    tail   vdd    sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5  nf=10 ad=17.4 as=20.88 pd=122.9  ps=147.48   $ VSG 0.83 V at slow, sigma(Vth) 1.4 mV
 
+* ---- kick cancellation -------------------------------------------------------------
+* The pair's gate charge lifts both DAC top plates as the tail rises. Short
+* fingers of the pair's device type and length on each input, with source and
+* drain on tailb, give back a charge of the other sign. tailb sits at vdd in
+* reset and is pulled down by the tail itself, so that both charges move
+* within the same part of the integration at every corner.
+xtailbn tailb  tail   vss    vss    sky130_fd_pr__nfet_01v8     w=10  l=0.15 nf=4 ad=1.45  as=2.175 pd=11.16  ps=16.74    $ tailb below 0.9 V before the integration ends at fast
+xtailbp tailb  clk    vdd    vdd    sky130_fd_pr__pfet_01v8     w=3   l=0.15      ad=0.87  as=0.87  pd=6.58   ps=6.58     $ resets tailb between decisions, first_shift_tau within 0.02 at each corner
+xneutp  tailb  inp    tailb  vdd    sky130_fd_pr__pfet_01v8_lvt w=16  l=0.5  nf=2 ad=4.64  as=4.64  pd=33.16  ps=33.16    $ 1.1 times the pair's charge at tt, which balances slow against fast
+xneutn  tailb  inn    tailb  vdd    sky130_fd_pr__pfet_01v8_lvt w=16  l=0.5  nf=2 ad=4.64  as=4.64  pd=33.16  ps=33.16    $ 1.1 times the pair's charge at tt, which balances slow against fast
+
 * ---- regenerative latch -------------------------------------------------------------
 xcrossp latp   latn   xp     vdd    sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35 nf=4 ad=2.32  as=3.48  pd=17.16  ps=25.74    $ shortest lvt length for 40 % less tau at slow, wider to keep the gate area
 xcrossn latn   latp   xn     vdd    sky130_fd_pr__pfet_01v8_lvt w=16  l=0.35 nf=4 ad=2.32  as=3.48  pd=17.16  ps=25.74    $ shortest lvt length for 40 % less tau at slow, wider to keep the gate area

@@ -8,7 +8,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import (BOUNDARY, DIFF, LI, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, PSDM,
+from devices import (BOUNDARY, DIFF, LI, LVTN, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM,
                      finger_row, label, mcon_column, mos, rect, tap, via_pad, write_block)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,6 +43,10 @@ DUMMY_GAP = 0.4
 LATCH_TRACK = 0.7       # latp and latn gate tracks of the latch PMOS, apart to cut their coupling
 N_TRACK = 0.6
 RESET_X = 2.35          # inner edge of the reset switches
+CANCEL_X = 5.0          # tailb met4 trunks, mirrored, over the cancelling fingers
+CANCEL_W = 8.0          # finger width of the cancelling devices at the ends of the pair rows
+TAILB_N_X = -3.3        # left edge of the tailb pull-down
+TAILB_P_X = -4.5        # left edge of the tailb pull-up
 
 
 # ---- drawing helpers ---------------------------------------------------------------------
@@ -69,6 +73,12 @@ def strap(cell, xs, y, trunk=None):
 def supply_drop(cell, x, y):
     """Via stack from a met1 rail to a met4 supply strap."""
     via_pad(cell, x, y, MET1, MET4)
+    rect(cell, MET3, x - 0.19, y - 0.35, x + 0.19, y + 0.35)
+
+
+def tailb_drop(cell, x, y, bottom):
+    """Via stack from bottom metal to a tailb met4 trunk, with met3 of least area."""
+    via_pad(cell, x, y, bottom, MET4)
     rect(cell, MET3, x - 0.19, y - 0.35, x + 0.19, y + 0.35)
 
 
@@ -280,34 +290,57 @@ def comparator(cell):
 
     # ---- clamp and clock inverter NMOS ----
     y_rail = -0.4
-    rail(cell, "p", -3.0, 3.5, y_rail)
+    rail(cell, "p", -3.6, 3.5, y_rail)
     hline(cell, MET1, 3.5, SUPPLY_X, y_rail, RAIL)
     supply_drop(cell, SUPPLY_X, y_rail)
     a_bottom = y_rail - TAP_WIDTH / 2 - TAP_GAP - 3.0
     clamp = finger_row(cell, -0.6, a_bottom, "n", 1, 0.15, ["clamp", "clamp"], {"clamp": "bottom"},
                        implant=False)
     clock_n = mos(cell, CLOCK_X - 0.375, a_bottom, "n", 3, 0.15, 1, gate="bottom", implant=False)
-    implant(cell, NSDM, [clamp.diff, clock_n.diff], 0.125)
+    tailb_n = finger_row(cell, TAILB_N_X, a_bottom, "n", 2.5, 0.15, ["tailb"] * 4, {"tailb": "bottom"},
+                         implant=False)
+    implant(cell, NSDM, [clamp.diff, clock_n.diff, tailb_n.diff], 0.125)
     for x in (clamp.columns[0], clamp.columns[2], clock_n.columns[1]):
         vline(cell, MET1, x, clamp.column_metal[1] - 0.1, y_rail)
+    for x in tailb_n.columns[::2]:
+        vline(cell, MET1, x, tailb_n.column_metal[1] - 0.1, y_rail)
 
-    # ---- clock tracks ----
+    # ---- clock and tail tracks ----
     clkb_y = a_bottom - BAR_OFFSET - BAR_TRACK
     clk_y = clkb_y - TRACK
-    b_top = clk_y - BAR_TRACK - BAR_OFFSET
+    tail_y = clk_y - TRACK
+    b_top = tail_y - BAR_TRACK - BAR_OFFSET
 
-    # ---- tail and clock inverter PMOS ----
+    # ---- tail, clock inverter and tailb pull-up PMOS ----
     tail = finger_row(cell, -0.6, b_top - 5, "p", 5, 0.15, ["tail", "tail"], {"tail": "top"}, implant=False)
     clock_p = mos(cell, CLOCK_X - 0.375, b_top - 6, "p", 6, 0.15, 1, gate="top", implant=False)
-    implant(cell, PSDM, [tail.diff, clock_p.diff], 0.125)
+    tailb_p = mos(cell, TAILB_P_X, b_top - 3, "p", 3, 0.15, 1, gate="top", implant=False)
+    implant(cell, PSDM, [tail.diff, clock_p.diff, tailb_p.diff], 0.125)
     well_top = b_top + 1.0
 
     gate_stub(cell, 0, clamp.bars[0][2], clkb_y)
     gate_stub(cell, 0, tail.bars[0][2], clkb_y)
     gate_stub(cell, CLOCK_X, clock_n.gate_bar["bottom"], clk_y)
     gate_stub(cell, CLOCK_X, clock_p.gate_bar["top"], clk_y)
-    hline(cell, MET2, CLOCK_X, EDGE, clk_y)
+    gate_stub(cell, centre(tailb_p), tailb_p.gate_bar["top"], clk_y)
+    hline(cell, MET2, centre(tailb_p), EDGE, clk_y)
     ports["clk"] = (MET2, EDGE - 0.3, clk_y)
+
+    # tailb pull-down gate from the tail trunk on the lowest track
+    tailb_gate_x = tailb_n.columns[2]
+    gate_stub(cell, tailb_gate_x, tailb_n.bars[0][2], tail_y)
+    hline(cell, MET2, tailb_gate_x, 0, tail_y)
+    via_pad(cell, 0, tail_y, MET2, MET3)
+
+    # tailb on met4, across the top and down both sides to the cancelling fingers
+    tailb_y = a_bottom + 1.25
+    strap(cell, tailb_n.columns[1::2], tailb_y)
+    hline(cell, MET2, -CANCEL_X, tailb_n.columns[1], tailb_y)
+    tailb_drop(cell, -CANCEL_X, tailb_y, MET2)
+    hline(cell, MET4, -CANCEL_X, CANCEL_X, tailb_y, TRUNK, square=True)
+    pull_up_y = b_top - 1.5
+    hline(cell, MET1, -CANCEL_X, tailb_p.columns[0], pull_up_y)
+    tailb_drop(cell, -CANCEL_X, pull_up_y, MET1)
 
     # clkb from the inverter drains on met3 to the tail gate track, then met4 down the middle
     clkb_x = clock_n.columns[0]
@@ -328,10 +361,16 @@ def comparator(cell):
     for x in (tail.columns[0], tail.columns[2]):
         vline(cell, MET1, x, rail_1, tail.column_metal[0] + 0.1)
     vline(cell, MET1, clock_p.columns[1], rail_1, clock_p.column_metal[0] + 0.1)
+    vline(cell, MET1, tailb_p.columns[1], rail_1, tailb_p.column_metal[0] + 0.1)
 
     # ---- input pair ----
     # Two rows of ten fingers, A BB AA BB AA B and its mirror, so that both
-    # devices share one centroid. A is xinn (gate inn, drain xp).
+    # devices share one centroid. A is xinn (gate inn, drain xp). The end
+    # fingers are the kick cancelling devices, inn on the left and inp on the
+    # right in both rows. They are 8 um wide on the gate side, and their poly
+    # runs on over the field to the full 12 um, so that the pair's outer
+    # fingers keep a full neighbour.
+    cancel_levels = []
     pattern = ["n", "p", "p", "n", "n", "p", "p", "n", "n", "p"]
     c1 = rail_1 - TAP_WIDTH / 2 - TAP_GAP - 12
     gate_y = [c1 - BAR_OFFSET - BAR_TRACK - TRACK * k for k in range(4)]
@@ -340,7 +379,14 @@ def comparator(cell):
     for index, (y, names) in enumerate(((c1, pattern), (c2, pattern[::-1]))):
         side = "bottom" if index == 0 else "top"
         columns, bars, diff = pair_row(cell, -4.15, y, names, side)
-        dummies = [mos(cell, x, y, "p", 12, 0.5, 1, gate=side, implant=False) for x in (-5.55, 4.45)]
+        y_cancel = y if side == "bottom" else y + 12 - CANCEL_W
+        cancels = [mos(cell, x, y_cancel, "p", CANCEL_W, 0.5, 1, gate=side, implant=False) for x in (-5.55, 4.45)]
+        for finger in cancels:
+            x0, x1 = finger.gates[0]
+            if side == "bottom":
+                rect(cell, POLY, x0, y + CANCEL_W, x1, y + 12 + 0.13)
+            else:
+                rect(cell, POLY, x0, y - 0.13, x1, y_cancel)
         nets = ["tail" if k % 2 else drain[names[min(k, 9)]] for k in range(11)]
 
         # straps: tail on three levels, xp and xn between them
@@ -359,25 +405,30 @@ def comparator(cell):
             x = (box[0] + box[2]) / 2
             track = {"n": 0, "p": 1}[name] + 2 * index
             gate_stub(cell, x, box, gate_y[track])
-        for dummy in dummies:
-            tie_dummy(cell, dummy, side)
-            outer = dummy.columns[0] if dummy.columns[0] < 0 else dummy.columns[1]
-            sign = -1 if outer < 0 else 1
-            hline(cell, MET1, outer, sign * (WELL_TAP_X + 0.2), dummy.column_metal[0] + 0.15, 0.3)
-        boxes = [diff] + [d.diff for d in dummies]
+        # cancelling fingers: gate to the inn or inp joint, both columns to tailb
+        y_level = y_cancel + (2.0 if side == "bottom" else CANCEL_W - 2.0)
+        cancel_levels.append(y_level)
+        for finger, sign in zip(cancels, (-1, 1)):
+            track = (0 if sign < 0 else 1) + 2 * index
+            gate_stub(cell, sign * CANCEL_X, finger.gate_bar[side], gate_y[track])
+            hline(cell, MET1, finger.columns[0], finger.columns[1], y_level)
+            tailb_drop(cell, sign * CANCEL_X, y_level, MET1)
+        boxes = [diff] + [d.diff for d in cancels]
         implant(cell, PSDM, boxes, 0.125)
         implant(cell, LVTN, boxes, 0.18)
     vline(cell, MET3, 0, tail_top, tail_bottom, TRUNK)
 
     # inn on tracks 0 and 2, inp on 1 and 3, joined beside the rows
     hline(cell, MET2, -EDGE, 3.65, gate_y[0])
-    hline(cell, MET2, -4.9, 3.65, gate_y[2])
-    hline(cell, MET2, -3.65, 4.9, gate_y[1])
+    hline(cell, MET2, -CANCEL_X, 3.65, gate_y[2])
+    hline(cell, MET2, -3.65, CANCEL_X, gate_y[1])
     hline(cell, MET2, -3.65, EDGE, gate_y[3])
-    for x, low, high in ((-4.9, gate_y[2], gate_y[0]), (4.9, gate_y[3], gate_y[1])):
+    for x, low, high in ((-CANCEL_X, gate_y[2], gate_y[0]), (CANCEL_X, gate_y[3], gate_y[1])):
         vline(cell, MET1, x, low, high)
         via_pad(cell, x, low, MET1, MET2)
         via_pad(cell, x, high, MET1, MET2)
+    for sign in (-1, 1):
+        vline(cell, MET4, sign * CANCEL_X, min(cancel_levels), tailb_y, TRUNK, square=True)
     ports["inn"] = (MET2, -EDGE + 0.3, gate_y[0])
     ports["inp"] = (MET2, EDGE - 0.3, gate_y[3])
 
