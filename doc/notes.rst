@@ -558,3 +558,39 @@ project's tolerances, which is well inside the window limits at tt (0.398
 against 0.1 and 1 LSB) but is larger than the searches' 0.05 LSB step.
 trtol 2 adds 0.14 LSB of error on one side for a saving of a fifth, so
 every channel bench stays at trtol 1, and the cost of CI stays as measured.
+
+1.38 Kick cancellation in the comparator
+----------------------------------------
+
+The remedy left open in note 1.36 is now in the comparator. Two short
+fingers of the pair's own device type and length sit on each input, with
+source and drain on a node (tailb) that is held at vdd in reset and pulled
+down by the tail itself. Their channel charge leaves the inputs while the
+pair's arrives, so the two cancel on the top plates. The comparator bench
+now also drives a second comparator into 1.65 pF through 100 Ohm and prints
+the common-mode step of its inputs 200 ps after clk (kick_mv) and the part
+of it held on the DAC (kick_held_mv). On the extracted comparator these were
+42.5, 9.8 and 74.5 mV (held 14.9, 3.6 and 38.1 mV) at tt, slow and fast
+before, and -17.3, 8.9 and 6.9 mV (held 1.1, 2.9 and 13.3 mV) after. With
+the cancellation in the channel (`signoff sim` of the last_decision bench at
+tt and fast, extracted core), the 640/641 transition lay 129.07 and 129.35
+LSB above the trip point against an ideal 129 (about 129.7 and above 129.75
+before), and the LSB decision's thresholds were 0.430 and 0.361 LSB at tt and
+0.258 and 0.258 LSB at fast.
+
+A first version drove tailb from an inverter on clk. Its charge left about
+50 ps before the pair's arrived at tt and slow, because clk switches before
+the tail rises, and it still left 18 mV at fast. Gating the pull-down from
+the tail made both charges move in the same part of the integration. The
+first drawing also failed DRC twice: via pads on the narrow strap between
+the finger's columns left 0.125 um notches (met1.2), and the via stacks'
+met3 pads were below minimum area (met3.6). The strap is now as wide as the
+pad, and each stack has a met3 patch.
+
+The cancellation costs about 30% more comparator energy a cycle (3.21
+against 2.43 pJ at tt) and 16 to 51 ps on the 1 LSB decision (0.798, 1.242
+and 0.695 ns at tt, slow and fast, against the 1.5 ns limit). At slow the
+cancelling charge still moves somewhat before the pair's. The cancelling
+fingers are mirrored about the pair rather than cross-coupled, which an
+estimate puts well under 0.1 mV of offset for a 1 mV gradient across the
+block; this was not simulated.
