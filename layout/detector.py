@@ -29,7 +29,7 @@ META_OFF_X = -6.9       # meta_off trunk
 PORT_STUB = 0.6         # xp and xn tracks beyond their gate contacts
 CAP_X = -5.3            # left edge of the ramp capacitor
 STAGE_X = 4.9           # ramp and the tied input of the output stage
-HOLD_X = (-5.8, 5.8)    # holdv and holdm trunks from the arbiter to the filter
+HOLD_X = (-2.1, 0.85)   # holdv and holdm trunks from the arbiter to the filter, over their contacts
 
 
 # ---- devices from the schematic --------------------------------------------------------------
@@ -252,10 +252,11 @@ class Pair:
                 self.to_track(ends[0][0], x, net, points[0])
 
     def jumper(self, left, right):
-        """Joins the right column of `left` to the left column of `right` in met1."""
-        geometry = left.geometry
-        y = (geometry.diff[1] + geometry.diff[3]) / 2
-        hline(self.cell, MET1, left.geometry.columns[1], right.geometry.columns[0], y, 0.26)
+        """Joins the right column of `left` to the left column of `right` in met1,
+        halfway along the stretch that both diffusions share."""
+        low = max(left.geometry.diff[1], right.geometry.diff[1])
+        high = min(left.geometry.diff[3], right.geometry.diff[3])
+        hline(self.cell, MET1, left.geometry.columns[1], right.geometry.columns[0], (low + high) / 2, 0.26)
 
     def draw_tracks(self, extra=None):
         extra = extra or {}
@@ -364,10 +365,12 @@ def detector(cell):
     arbiter.draw_tracks({"flag": [-EDGE], "en": [EDGE]})
 
     # ---- filter, outputs and meta latch ----
+    # The filter sits under the cross-coupled pair, so that the hold nodes and
+    # the grants stay short.
     latch = Pair(cell, arbiter.rail_bottom, "n", "p",
-                 [(-5.3, "xfvn", "xfvp", False), (-3.7, "xfmn", "xfmp", False),
-                  (-2.25, "xvbn", "xvbp", False), (-0.85, "xvon", "xvop", False),
-                  (0.55, "xmbn2", "xmbp1", False), (1.95, "xmbn1", "xmbp2", False),
+                 pack(-6.3, [("xvon", "xvop", False), ("xvbn", "xvbp", False), ("xfvn", "xfvp", False),
+                             ("xfmn", "xfmp", False)])
+                 + [(0.55, "xmbn2", "xmbp1", False), (1.95, "xmbn1", "xmbp2", False),
                   (3.35, "xmqn1", "xmqp1", False), (4.75, "xmqn2", "xmqp2", False),
                   (6.15, "xmqn3", "xmqp3", False)],
                  ["holdv", "holdm", "grantv", "grantm", "validb", "valid", "metab", "metaq", "clr",
