@@ -81,20 +81,20 @@ xenfn   enf    flag   vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad
 * and a late flag or a ramp still above threshold cannot grant the other side.
 * The whole pull-down stack is lvt, since nfet_01v8 is nearly off at the 0.75 V
 * metastable point at slow and its request devices would start the fall later.
-* The request devices keep the gate area of the first cut, because flag and
-* trip must see the loads that the race was matched with.
+* The request and clk devices keep the gate area of the first cut, because
+* flag, trip and clk must see the loads that the race was matched with.
 xhvp1   holdv  flag   vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ NAND3, minimum
 xhvp2   holdv  clk    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ NAND3, minimum
 xhvp3   holdv  holdm  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=5.04 l=0.35 ad=1.46  as=1.46  pd=10.66 ps=10.66 $ cross-coupled, wide for a short tau and a quick return of the losing side
 xhvn1   holdv  holdm  hvx1   vss    sky130_fd_pr__nfet_01v8_lvt w=4.2  l=0.15 ad=1.22  as=1.22  pd=8.98  ps=8.98  $ cross-coupled, next to the output
 xhvn2   hvx1   flag   hvx2   vss    sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ request, load on flag as in the first cut
-xhvn3   hvx2   clk    vss    vss    sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ clk arrives first, wide to keep the pair's source low
+xhvn3   hvx2   clk    vss    vss    sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ clk arrives first, load on clk as in the first cut
 xhmp1   holdm  trip   vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ NAND3, minimum
 xhmp2   holdm  clk    vdd    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ NAND3, minimum
 xhmp3   holdm  holdv  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=5.04 l=0.35 ad=1.46  as=1.46  pd=10.66 ps=10.66 $ cross-coupled, wide for a short tau and a quick return of the losing side
 xhmn1   holdm  holdv  hmx1   vss    sky130_fd_pr__nfet_01v8_lvt w=4.2  l=0.15 ad=1.22  as=1.22  pd=8.98  ps=8.98  $ cross-coupled, next to the output
 xhmn2   hmx1   trip   hmx2   vss    sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ request, load on trip as in the first cut
-xhmn3   hmx2   clk    vss    vss    sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58 $ clk arrives first, wide to keep the pair's source low
+xhmn3   hmx2   clk    vss    vss    sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ clk arrives first, load on clk as in the first cut
 
 * ---- metastability filter ----------------------------------------------------
 * A grant needs its own hold node a threshold below the other one, so a
