@@ -12,7 +12,8 @@ detector_window: race of the ramp trip against the comparator flag
 .param lsb   = 2.1m
 
 * ---- supplies --------------------------------------------------------------------
-* The detector and the ramp DAC share vdut, whose current is the power figure.
+* The detector, the ramp DAC and its reference share vdut, whose current is the
+* power figure.
 vsup    vdd    0      {vdd}
 vdut    vddd   0      {vdd}
 vcom    cm     0      {vcm}
@@ -52,10 +53,11 @@ xbc3    cs3    0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
 xbc4    cs4    0 0 vdd vdd code4 sky130_fd_sc_hd__buf_1
 xbcal   cals   0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_1
 
-* ---- comparator, detector and ramp DAC ----------------------------------------------
+* ---- comparator, detector, ramp DAC and its reference -------------------------------
 xcmp    inp inn clk outp outn flag xp xn vdd 0 comparator
 xdet    xp xn clk low clr low ramp en valid meta vddd 0 detector
-xdac    ibias code0 code1 code2 code3 code4 cal_done en ramp vddd 0 ramp_dac
+xrbias  ibias  iramp  vddd   0      ramp_bias
+xdac    iramp code0 code1 code2 code3 code4 cal_done en ramp vddd 0 ramp_dac
 vlow    low    0      0
 
 * ---- loads as in the channel --------------------------------------------------------

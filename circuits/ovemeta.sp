@@ -41,7 +41,8 @@ xdecap   vrefp vcm vss                                   ref_decap
 * ---- comparator and detector -----------------------------------------------------
 xcmp     topp topn clkc outp outn flag intp intn vdd vss comparator
 xdet     intp intn clkc flag clr meta_off ramp ramp_en valid det_meta vdd vss  detector
-xramp    ibias code0 code1 code2 code3 code4 cal_done ramp_en ramp vdd vss  ramp_dac
+xrbias   ibias iramp vdd vss                             ramp_bias
+xramp    iramp code0 code1 code2 code3 code4 cal_done ramp_en ramp vdd vss  ramp_dac
 * outp only sees a dummy gate, so both latch outputs carry the same load
 xoutp    outp vss vss vdd vdd outp_load                  sky130_fd_sc_hd__inv_1
 
