@@ -115,6 +115,8 @@ let t0    = mean(tfit) - tau*mean(logx)
 let tflag4 = tflag[4]
 
 * ---- detector side: clk to trip against code ----------------------------------------
+* Each run lasts 3.6 ns, because at slow, code 0 with cal_done high trips about
+* 1.9 ns after clk.
 alter vdiff dc = 4*lsbv
 compose codes values 0 4 8 12 16 20 24 28 31
 let ncode  = length(codes)
@@ -133,7 +135,7 @@ while pass < 2
     alter vcode2 dc = vddc*(floor(code/4) - 2*floor(code/8))
     alter vcode3 dc = vddc*(floor(code/8) - 2*floor(code/16))
     alter vcode4 dc = vddc*floor(code/16)
-    tran 2p 3.2n
+    tran 2p 3.6n
     meas tran vm find v(ramp) when v(xdet.setr)=v(ramp) cross=1
     meas tran tt trig v(clk) val=half rise=1 targ v(xdet.trip) val=half rise=1
     meas tran tv trig v(clk) val=half rise=1 targ v(ramp) val=vm rise=1
