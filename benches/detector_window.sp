@@ -12,7 +12,8 @@ detector_window: race of the ramp trip against the comparator flag
 .param lsb   = 2.1m
 
 * ---- supplies --------------------------------------------------------------------
-* The detector and the ramp DAC share vdut, whose current is the power figure.
+* The detector, the ramp DAC and its reference share vdut, whose current is the
+* power figure.
 vsup    vdd    0      {vdd}
 vdut    vddd   0      {vdd}
 vcom    cm     0      {vcm}
@@ -52,10 +53,11 @@ xbc3    cs3    0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
 xbc4    cs4    0 0 vdd vdd code4 sky130_fd_sc_hd__buf_1
 xbcal   cals   0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_1
 
-* ---- comparator, detector and ramp DAC ----------------------------------------------
+* ---- comparator, detector, ramp DAC and its reference -------------------------------
 xcmp    inp inn clk outp outn flag xp xn vdd 0 comparator
 xdet    xp xn clk low clr low ramp en valid meta vddd 0 detector
-xdac    ibias code0 code1 code2 code3 code4 cal_done en ramp vddd 0 ramp_dac
+xrbias  ibias  iramp  vddd   0      ramp_bias
+xdac    iramp code0 code1 code2 code3 code4 cal_done en ramp vddd 0 ramp_dac
 vlow    low    0      0
 
 * ---- loads as in the channel --------------------------------------------------------
@@ -113,6 +115,8 @@ let t0    = mean(tfit) - tau*mean(logx)
 let tflag4 = tflag[4]
 
 * ---- detector side: clk to trip against code ----------------------------------------
+* Each run lasts 3.6 ns, because at slow, code 0 with cal_done high trips about
+* 1.9 ns after clk.
 alter vdiff dc = 4*lsbv
 compose codes values 0 4 8 12 16 20 24 28 31
 let ncode  = length(codes)
@@ -131,7 +135,7 @@ while pass < 2
     alter vcode2 dc = vddc*(floor(code/4) - 2*floor(code/8))
     alter vcode3 dc = vddc*(floor(code/8) - 2*floor(code/16))
     alter vcode4 dc = vddc*floor(code/16)
-    tran 2p 3.2n
+    tran 2p 3.6n
     meas tran vm find v(ramp) when v(xdet.setr)=v(ramp) cross=1
     meas tran tt trig v(clk) val=half rise=1 targ v(xdet.trip) val=half rise=1
     meas tran tv trig v(clk) val=half rise=1 targ v(ramp) val=vm rise=1
