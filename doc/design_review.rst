@@ -100,11 +100,13 @@ covers it.
      - A drop of vdd or temperature after calibration shortens the window
        while the comparator slows, which can raise the threshold above 1 LSB.
      - serious
-     - Open. The calibration bench steps vdd by 0.1 V after calibrating and
-       searches the first-decision thresholds again. The window follows vdd
-       about fourfold for 0.1 V (design note 1.32), so the drift rows fail at
-       tt and slow, and the README states the drift that one calibration
-       covers. Recalibration is a pulse of rst_n.
+     - Partly. The calibration bench steps vdd by 0.1 V after calibrating
+       and searches the first-decision thresholds again. With the bias pin
+       alone the window followed vdd about fourfold for 0.1 V (design note
+       1.32). The ramp reference now has a part that rises with vdd (design
+       note 1.39), and after the step the thresholds were 0.211 to 0.492 LSB
+       at tt and slow. Open: 0.070 LSB at fast, where the reference
+       overcorrects. Recalibration is a pulse of rst_n.
      - calibration bench at three corners (rows drift_window_low and
        drift_window_high, in signoff/pending)
    * - C3
@@ -128,8 +130,10 @@ covers it.
        (design note 1.33). Two causes were found and mended. The ramp DAC's
        steering left a higher ramp after a short reset, and the comparator's
        common-mode kick reached the two DAC sides unequally through the
-       bottom-plate switches (design note 1.36). Open: the LSB decision's
-       own thresholds still have no figure (R14).
+       bottom-plate switches (design note 1.36). The comparator now cancels
+       most of that kick (design note 1.38). Open: with all changes of this
+       revision bit 7 fired at residues of about 0.5 LSB at tt and 1.1 LSB
+       at slow, wider than the first decision's window (design note 1.41).
      - last_decision bench; make mismatch (ten samples at tt)
    * - R9
      - The co-simulated logic triples the time points of every conversion
@@ -191,10 +195,10 @@ covers it.
      - The bench searches about the 640 to 641 transition, within a span of
        0.55 LSB, tells from the detector's own outputs which decision ended a
        conversion and fails any conversion that another decision ended.
-       Open: the rows have no figure. At tt the LSB decision still fires
-       0.55 LSB above the transition, which lies 0.7 LSB above its ideal
-       place, at slow bit 1 fires within the span, and at fast the transition
-       lies above the bracket (design notes 1.33 and 1.36).
+       With the kick cancellation (design note 1.38) the transition lies
+       within 0.35 LSB of its ideal place at every corner, and the rows gave
+       0.223 and 0.258 LSB at fast. Open: at tt and slow bit 7 ended
+       conversions inside the span (design note 1.41).
      - last_decision bench at three corners in CI; rows last_window_low and
        last_window_high (in signoff/pending)
    * - R15
@@ -222,7 +226,8 @@ covers it.
        tried and left off (design note 1.29). Gear integration and trtol 2
        were tried and left off, the first for more points and the second for
        0.14 LSB of threshold error (design note 1.37). Open: the whole CI
-       exceeds the 60-minute bar, and the figures stand in the README.
+       took 91 minutes against the 60-minute bar, and the figures stand in
+       the README.
      - CPU time of each bench and the CI wall time in the README
    * - R18
      - Later decisions are not judged by the locked window rows, and a
@@ -232,7 +237,7 @@ covers it.
        rows hold the LSB decision's thresholds between 0.1 and 1 LSB at three
        corners in CI. The calibration bench stays on the first decision, and
        the README says which decision each figure covers. Open: the LSB
-       decision gave no figure (R14).
+       decision has a figure at fast only (R14).
      - last_decision bench and rows; make mismatch (last_decision, ten
        samples at tt)
    * - R19

@@ -594,3 +594,93 @@ cancelling charge still moves somewhat before the pair's. The cancelling
 fingers are mirrored about the pair rather than cross-coupled, which an
 estimate puts well under 0.1 mV of offset for a 1 mV gradient across the
 block; this was not simulated.
+
+1.39 Ramp reference that follows the supply
+-------------------------------------------
+
+The window's drift with the supply (note 1.32) came from a ramp current that
+stayed put while the comparator slowed as vdd fell. A new schematic block,
+ramp_bias, now feeds the ramp DAC in place of the bias pin. A third of its
+output (1.5 uA of the pin's 10 uA) is fixed. The rest flows in two long
+nfet_01v8 (0.42/8 um each, in series) whose gates sit at vdd, in triode with
+about 1.3 V of overdrive, so that their current rises with vdd and falls with
+temperature through the mobility, as the comparator's regeneration rate
+does. A pfet_01v8 diode and a 1:2.3 mirror deliver about 10 uA at tt into the
+ramp DAC's own diode. A DC sweep of the block alone gave d ln I / d vdd of
+1.34, 1.85 and 0.92 per volt at tt, slow and fast.
+
+With the block in the channel (`signoff sim` of the calibration bench at
+each corner, drawn comparator, detector and ramp DAC without the kick
+cancellation of note 1.38), the calibrated codes were 15, 17 and 10 at tt,
+slow and fast, and the first-decision thresholds 0.30 and 0.35, 0.73 and
+0.77, and 0.21 and 0.26 LSB. After the supply step they were 0.16 and 0.16
+LSB at tt (-0.1 V), 0.54 and 0.59 LSB at slow (+0.1 V) and 0.12 and 0.16 LSB
+at fast (-0.1 V), against a failed search at tt, 0.023 and 0.070 LSB at slow
+and 0.68 LSB at fast before. The reference now slightly overcorrects at tt
+and fast and undercorrects at slow, and the slow thresholds before the step
+rose from 0.59 and 0.63 LSB to 0.73 and 0.77 LSB for a reason not found,
+which leaves less room for mismatch there.
+
+Three versions failed first. A self-biased lvt inverter, meant as a replica
+of the latch's drive, had about the right supply dependence, but its current
+doubled from -40 C to 125 C at ss and would have put the fast code near 3.
+An lvt PMOS diode held the summing node near 1 V and left only 1.15 per volt
+at slow. One nfet_01v8 of 20 um length stopped ngspice at ss on a negative
+Pclm in the model's parameter check, so the long device is two of 8 um. The
+detector_window bench also had to run 3.6 ns rather than 3.2 ns on the
+detector side, because the lower reference at slow put the trip at code 0
+about 1.9 ns after clk.
+
+1.40 Arbiter resolution
+-----------------------
+
+The arbiter's worst near-tie resolution (detector_race, extracted detector)
+was 404, 534 and 443 ps at tt, slow and fast on commit 704b752, against the
+0.3 ns of the plan. Its cross-coupled pull-ups are now 5.04/0.35 um
+(pfet_01v8_lvt, were 1.68), its pull-downs 4.2/0.15 um (nfet_01v8_lvt, were
+2.1), the request and clk pull-downs lvt of the same size, and the filter
+PMOS 1.68/0.35 um (were 0.84). The filter is drawn under the pair. The
+resolution became 293, 381 and 274 ps, with exactly one of valid and meta in
+every case. The pair's tau is about 43 ps at tt and 45 to 50 ps at slow, and
+about 190 ps of fixed delay from request to grant remains at slow, because
+the grant is charged from the losing hold node through the filter PMOS.
+
+A pfet_01v8 pull-up of 0.15 um length matched lvt at tt but took 800 ps at
+slow, where it is nearly off at the 0.74 V metastable point. A smaller
+filter PMOS (0.42 um) made every grant 45 ps later, and filter inputs
+buffered by inverters first left the grants floating in reset and then were
+slower at slow. Drawing the filter under the pair was expected to halve the
+hold-node wiring, but the coupling at the devices grew with the pair, and
+slow came to 351 ps against a predicted 259 ps. Wider clk pull-downs (6 um)
+gained 20 ps at slow but loaded clk and moved every comparator time by about
+8 ps, so they went back to 3 um. The race's fixed parts (detector_window at
+tt) moved from -0.574 to -0.656 tau, with the trip side about 8 ps faster,
+probably through the larger pair's coupling onto trip; this was not
+simulated apart. At ss, 1.62 V, 125 C the new arbiter took 655 ps with no
+undecided case. The same bench on commit 704b752 gave 578 ps and no
+undecided case either, so the case of note 1.34 belongs to the earlier
+design.
+
+1.41 Later decisions with all three changes
+-------------------------------------------
+
+The clean-clone run of `.ci/run` of commit 30ba2ef holds the kick
+cancellation, the new arbiter and the supply-following ramp reference
+together (notes 1.38 to 1.40). The first decision and the conversion bench
+behaved as planned at every corner, and the drift rows came within their
+limits at tt and slow. The last-decision bench did not. At fast the LSB
+decision's thresholds were 0.223 and 0.258 LSB about a 640/641 transition
+129.35 LSB above the trip point. At tt decision 7 ended the conversion at
+the lower end of the bracket (an input of 128.50 LSB, where bit 7 sees about
+0.5 LSB), and at slow it did so at the transition itself (129.09 LSB, about
+1.1 LSB),
+while the first decision's thresholds were 0.305 and 0.398 LSB at tt and
+0.773 LSB at slow. Later decisions therefore open a wider window than the
+first at tt and slow, so that at slow a conversion can end with an error
+above 1 LSB, which is the case of review finding C4. With the kick
+cancellation alone the same bench gave 0.361 and 0.430 LSB at tt, so the
+widening came with the new arbiter, the new reference or both. The
+reference's long devices (0.42/8 um in triode, a 1:2.3 mirror of 2 um length)
+may not settle within the 1.8 ns reset between decisions, which would change
+the ramp current of the later decisions but not that of the first; neither
+this nor the arbiter's share has been simulated apart yet.
