@@ -678,9 +678,20 @@ while the first decision's thresholds were 0.305 and 0.398 LSB at tt and
 0.773 LSB at slow. Later decisions therefore open a wider window than the
 first at tt and slow, so that at slow a conversion can end with an error
 above 1 LSB, which is the case of review finding C4. With the kick
-cancellation alone the same bench gave 0.361 and 0.430 LSB at tt, so the
-widening came with the new arbiter, the new reference or both. The
-reference's long devices (0.42/8 um in triode, a 1:2.3 mirror of 2 um length)
-may not settle within the 1.8 ns reset between decisions, which would change
-the ramp current of the later decisions but not that of the first; neither
-this nor the arbiter's share has been simulated apart yet.
+cancellation alone the same bench gave 0.361 and 0.430 LSB at tt.
+
+The two other changes were then taken out one at a time, in copies of the
+tree outside the repository (`signoff sim` of the last_decision bench, with
+the calibration of each copy). With the new arbiter but without the new
+reference (the circuits of commit 56ab345), tt behaved as with the kick
+cancellation alone (no meta at 128.50 LSB, the LSB decision firing from
+128.77 to 129.46 LSB), but at slow decision 7 again ended the conversion at
+the transition (129.05 LSB). With the new reference and the detector of
+commit 704b752, tt failed as in the clean-clone run, with decision 7 at
+128.50 LSB. The reference therefore widens the later decisions' window at
+tt, and the arbiter does so at slow. For the reference, a candidate cause is
+that its long devices (0.42/8 um in triode, a 1:2.3 mirror of 2 um length)
+do not settle within the 1.8 ns reset between decisions; for the arbiter,
+the lower threshold of its lvt request devices, which meet trip and flag
+at slews that differ between the first and the later decisions. Neither has
+been simulated apart.
