@@ -99,8 +99,9 @@ thresholds are 0.223 and 0.258 LSB. At tt and slow bit 7 ended conversions
 inside the search span, at residues of about 0.5 and 1.1 LSB, so the later
 decisions open a wider window than the first decision's 0.305 to 0.398 LSB
 (tt) and 0.773 LSB (slow). With the kick cancellation alone, before the new
-arbiter and ramp reference, the LSB decision gave 0.361 and 0.430 LSB at tt
-(design notes 1.38 and 1.41).
+arbiter and ramp reference, the LSB decision gave 0.361 and 0.430 LSB at tt.
+Runs with one change taken out put the widening at tt on the new ramp
+reference and at slow on the new arbiter (design notes 1.38 and 1.41).
 
 The calibrated ramp codes were 15, 16 and 9 at tt, slow and fast, and 13 to
 20 over the ten samples at tt, with cal_error low in every run. The window
