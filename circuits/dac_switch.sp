@@ -32,7 +32,8 @@ xmip    vin   smpb  bot   vrefp sky130_fd_pr__pfet_01v8_lvt w={w_in_p} l=0.35 ad
 * 1.62 V, 125 C, but the vss path is wider still. The comparator's common-mode
 * kick reaches every bottom plate, and at fast a softer vss path left the down
 * plates 4 mV above the up plates, which later decisions about mid-scale saw
-* as 0.7 LSB. Codes whose bit states do not cancel still see about 0.6 LSB.
+* as 0.7 LSB. The comparator now cancels most of that kick at its inputs, and
+* this width was kept without a run at the earlier one.
 xmref   bot   upb   vrefp vrefp sky130_fd_pr__pfet_01v8     w={w_ref}  l=0.15 ad={0.29*w_ref} as={0.29*w_ref} pd={2*(w_ref+0.29)} ps={2*(w_ref+0.29)}         $ 3.5k um, 10.9 kOhm um at 1.2 V, 198 Ohm
 xmgnd   bot   dng   vss   vss   sky130_fd_pr__nfet_01v8     w={w_gnd}  l=0.15 ad={0.29*w_gnd} as={0.29*w_gnd} pd={2*(w_gnd+0.29)} ps={2*(w_gnd+0.29)}         $ 0.65k um, 740 Ohm um at 0 V, 71 Ohm at slow
 

@@ -18,8 +18,8 @@ xnsb    mid    vdd    vss    vss    sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad
 * ---- output mirror ----------------------------------------------------------
 * Standard Vt, so sum stays near 0.55 V at tt and 0.3 V at ss.
 xpd     sum    sum    vdd    vdd    sky130_fd_pr__pfet_01v8     w=5.2  l=2    ad=1.508 as=1.508 pd=10.98 ps=10.98 $ diode, 4.3 uA at tt, ratio 2.3 for 10 uA out
-xpo0    iout   sum    vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 10 uA into the DAC at tt
-xpo1    iout   sum    vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 10 uA into the DAC at tt
-xpo2    iout   sum    vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 10 uA into the DAC at tt
+xpo0    iout   sum    vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ three of these, 10 uA into the DAC at tt
+xpo1    iout   sum    vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xpo2    iout   sum    vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 .ends ramp_bias

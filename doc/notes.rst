@@ -569,14 +569,17 @@ down by the tail itself. Their channel charge leaves the inputs while the
 pair's arrives, so the two cancel on the top plates. The comparator bench
 now also drives a second comparator into 1.65 pF through 100 Ohm and prints
 the common-mode step of its inputs 200 ps after clk (kick_mv) and the part
-of it held on the DAC (kick_held_mv). On the extracted comparator these were
-42.5, 9.8 and 74.5 mV (held 14.9, 3.6 and 38.1 mV) at tt, slow and fast
-before, and -17.3, 8.9 and 6.9 mV (held 1.1, 2.9 and 13.3 mV) after. With
-the cancellation in the channel (`signoff sim` of the last_decision bench at
-tt and fast, extracted core), the 640/641 transition lay 129.07 and 129.35
-LSB above the trip point against an ideal 129 (about 129.7 and above 129.75
-before), and the LSB decision's thresholds were 0.430 and 0.361 LSB at tt and
-0.258 and 0.258 LSB at fast.
+of it held on the DAC (kick_held_mv). On the extracted comparator (`signoff
+sim signoff/core.toml comparator_decision` at the three corners, once with
+the earlier circuit and layout put back and once with those of commit
+63fa60d) these were 42.5, 9.8 and 74.5 mV (held 14.9, 3.6 and 38.1 mV) at
+tt, slow and fast before, and -17.3, 8.9 and 6.9 mV (held 1.1, 2.9 and 13.3
+mV) after. With the cancellation in the channel (`signoff sim` of the
+last_decision bench at tt and fast with the circuits of commit 63fa60d,
+extracted core), the 640/641 transition lay 129.07 and 129.35 LSB above the
+trip point against an ideal 129 (about 129.7 and above 129.75 before), and
+the LSB decision's thresholds were 0.430 and 0.361 LSB at tt and 0.258 and
+0.258 LSB at fast.
 
 A first version drove tailb from an inverter on clk. Its charge left about
 50 ps before the pair's arrived at tt and slow, because clk switches before
@@ -606,20 +609,22 @@ nfet_01v8 (0.42/8 um each, in series) whose gates sit at vdd, in triode with
 about 1.3 V of overdrive, so that their current rises with vdd and falls with
 temperature through the mobility, as the comparator's regeneration rate
 does. A pfet_01v8 diode and a 1:2.3 mirror deliver about 10 uA at tt into the
-ramp DAC's own diode. A DC sweep of the block alone gave d ln I / d vdd of
-1.34, 1.85 and 0.92 per volt at tt, slow and fast.
+ramp DAC's own diode. A DC sweep of the block alone (a schematic deck
+outside the repository) gave d ln I / d vdd of 1.34, 1.85 and 0.92 per volt
+at tt, slow and fast.
 
 With the block in the channel (`signoff sim` of the calibration bench at
-each corner, drawn comparator, detector and ramp DAC without the kick
-cancellation of note 1.38), the calibrated codes were 15, 17 and 10 at tt,
-slow and fast, and the first-decision thresholds 0.30 and 0.35, 0.73 and
-0.77, and 0.21 and 0.26 LSB. After the supply step they were 0.16 and 0.16
-LSB at tt (-0.1 V), 0.54 and 0.59 LSB at slow (+0.1 V) and 0.12 and 0.16 LSB
-at fast (-0.1 V), against a failed search at tt, 0.023 and 0.070 LSB at slow
-and 0.68 LSB at fast before. The reference now slightly overcorrects at tt
-and fast and undercorrects at slow, and the slow thresholds before the step
-rose from 0.59 and 0.63 LSB to 0.73 and 0.77 LSB for a reason not found,
-which leaves less room for mismatch there.
+each corner with the circuits of commit 3321d5e, drawn comparator, detector
+and ramp DAC without the kick cancellation of note 1.38), the calibrated
+codes were 15, 17 and 10 at tt, slow and fast, and the first-decision
+thresholds 0.30 and 0.35, 0.73 and 0.77, and 0.21 and 0.26 LSB. After the
+supply step they were 0.16 and 0.16 LSB at tt (-0.1 V), 0.54 and 0.59 LSB at
+slow (+0.1 V) and 0.12 and 0.16 LSB at fast (-0.1 V), against a failed
+search at tt, 0.023 and 0.070 LSB at slow and 0.68 LSB at fast before. The
+reference now slightly overcorrects at tt and fast and undercorrects at
+slow, and the slow thresholds before the step rose from 0.59 and 0.63 LSB to
+0.73 and 0.77 LSB for a reason not found, which leaves less room for
+mismatch there.
 
 Three versions failed first. A self-biased lvt inverter, meant as a replica
 of the latch's drive, had about the right supply dependence, but its current

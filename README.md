@@ -115,7 +115,8 @@ thresholds were 0.211 and 0.258 LSB at tt, 0.492 LSB at slow and 0.070 and
 and 0.68 LSB at fast with the fixed reference. One calibration therefore
 covers 0.1 V of supply drift at tt and slow, and a little less at fast, where
 the reference overcorrects. A recalibration is a pulse of rst_n. For
-temperature, a DC sweep of the reference block alone put its current 9%
+temperature, a DC sweep of the reference block alone (schematic, a deck
+outside the repository) put its current 9%
 above nominal at -40 C and 9.5% below at 125 C at tt, about flat at ss, and
 36% higher at -40 C than at 125 C at ff, against the 13% over 165 C that the
 calibrated codes of the earlier design suggested the ramp needs at ss. This
