@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# calibration.py    Calibration, first-decision thresholds and supply drift
+# calibration.py    Calibration, first-decision thresholds, supply and temperature drift
 # ==============================================================================
 import os
 import sys
@@ -20,22 +20,51 @@ WINDOW_STEPS = 5         # 0.05 LSB bracket
 STEP = 0.1               # V, up from the bottom of the supply range, else down
 SETTLE = 2               # clock periods after the step
 
+# ---- temperature drift -------------------------------------------------------------------
+# The code found at the corner's temperature is held while the die sits at the
+# far end of the -40 to 125 C range. The wider span still brackets a window
+# that has grown past the limit.
+TEMPERATURE_ENDS = (-40.0, 125.0)
+TEMPERATURE_SPAN = 3.0
+TEMPERATURE_STEPS = 6    # 0.05 LSB bracket
+
 
 def mismatch_on():
     """True in a mismatch sample, whose models switch mismatch on."""
     return "MC_MM_SWITCH=1" in Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
 
-def first_decision(channel):
+def first_decision(channel, span=WINDOW_SPAN, steps=WINDOW_STEPS):
     """Trip point and first-decision thresholds, with short conversions."""
     trip = channel.msb_trip(TRIP_SPAN, TRIP_STEPS)
-    upper, lower = channel.thresholds(trip, WINDOW_SPAN, WINDOW_STEPS, decision=9)
+    upper, lower = channel.thresholds(trip, span, steps, decision=9)
     return trip, upper, lower
+
+
+def far_end(temperature):
+    """The end of the temperature range farther from the given temperature."""
+    return max(TEMPERATURE_ENDS, key=lambda end: abs(end - temperature))
+
+
+def held_at(code, temperature):
+    """First-decision thresholds with the code held at another temperature.
+
+    A failed search leaves the temperature rows without a figure, so they fail.
+    """
+    channel = Channel("temperature", held_code=code, temperature=temperature)
+    try:
+        channel.start()
+        return (temperature,) + first_decision(channel, TEMPERATURE_SPAN, TEMPERATURE_STEPS)
+    except SearchError as failure:
+        print(f"temperature search failed at {temperature:g} C: {failure}", file=sys.stderr)
+        return None
+    finally:
+        channel.close()
 
 
 def main():
     channel = Channel("calibration")
-    drift = None
+    drift = moved = None
     try:
         channel.start()
         time_us, error, code = channel.calibration()
@@ -61,6 +90,10 @@ def main():
     finally:
         channel.close()
 
+    # The temperature runs at the corners only, as the supply step does.
+    if not mismatch_on():
+        moved = held_at(code, far_end(channel.temperature))
+
     low, high = window_limits(upper, lower)
     print(f"time_us = {time_us:.4f}")
     print(f"cal_error = {int(error)}")
@@ -79,6 +112,15 @@ def main():
         print(f"drift_lower_lsb = {lower:.4f}")
         print(f"drift_low_lsb = {low:.4f}")
         print(f"drift_high_lsb = {high:.4f}")
+    if moved:
+        temperature, trip, upper, lower = moved
+        low, high = window_limits(upper, lower)
+        print(f"temp_run_c = {temperature:g}")
+        print(f"temp_trip_lsb = {trip:.4f}")
+        print(f"temp_upper_lsb = {upper:.4f}")
+        print(f"temp_lower_lsb = {lower:.4f}")
+        print(f"temp_low_lsb = {low:.4f}")
+        print(f"temp_high_lsb = {high:.4f}")
 
 
 if __name__ == "__main__":

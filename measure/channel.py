@@ -2,6 +2,7 @@
 # channel.py    Conversions of the channel steered one by one
 # ==============================================================================
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,6 +27,25 @@ FIRST_EDGE = 20e-9
 LEAD = 30e-9
 FIRST_LIMIT = 40e-9      # a first decision later than this fails the conversion
 SECOND_DELAY = 0.2e-9    # from the first decision to the low pulse that ends a short conversion
+HELD_START = 3           # first clock edge converted with a held code, two periods after reset
+
+
+# ---- calibration logic held ----------------------------------------------------------
+# A channel that starts with a code from an earlier calibration replaces the
+# logic's model by a table of constant outputs, as the logic holds them once it
+# has finished: cal_done high, no residue and no error.
+COSIM_MODEL = '.model calibration_logic d_cosim simulation="$ROOT/build/rtl/calibration.so"'
+LOGIC_INPUTS = 4         # meta, done, rst_n, clk
+
+
+def held_logic(code):
+    """Model line for the logic's outputs (error, finished, neg, pos, code[4:0]) held."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"ramp code {code} outside 0 to 31")
+    levels = [0, 1, 0, 0] + [(code >> bit) & 1 for bit in range(4, -1, -1)]
+    table = "".join(str(level) * 2 ** LOGIC_INPUTS for level in levels)
+    return (".model calibration_logic d_genlut(rise_delay=[1e-11] fall_delay=[1e-11] "
+            f'table_values="{table}")')
 
 
 # Without hsa compatibility the kit cells' scaled extraction is read otherwise
@@ -43,27 +63,41 @@ class Conversion:
 
 
 class Channel:
-    """The channel of benches/channel_fixture.sp inside one transient."""
+    """The channel of benches/channel_fixture.sp inside one transient.
 
-    def __init__(self, name):
+    With held_code the logic's outputs are those of a finished calibration
+    that found that code, and with temperature the run leaves the corner's own.
+    """
+
+    def __init__(self, name, held_code=None, temperature=None):
         self.run = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.vcm = float(os.environ["SIGNOFF_VCM"])
         self.period = 1 / float(os.environ["SIGNOFF_FSAMPLE"])
+        self.held_code = held_code
+        self.temperature = float(os.environ["SIGNOFF_TEMP"]) if temperature is None else temperature
         deck = self.run / f"{name}.sp"
         deck.write_text(self._deck(name))
-        self.session = Session(deck, self.run / f"{name}.log", setup=PARSE_SETTINGS)
+        self.log = self.run / f"{name}.log"
+        self.session = Session(deck, self.log, setup=PARSE_SETTINGS)
         self.edge = 0
         self.meta_off = False
         self.short = False
 
     def _deck(self, name):
-        fixture = (ROOT / "benches" / "channel_fixture.sp").read_text().replace("$ROOT", str(ROOT))
-        fixture_copy = self.run / "channel_fixture.sp"
-        fixture_copy.write_text(fixture)
+        fixture = (ROOT / "benches" / "channel_fixture.sp").read_text()
+        if self.held_code is not None:
+            if fixture.count(COSIM_MODEL) != 1:
+                raise SimulationError("the fixture's model of the calibration logic was not found")
+            fixture = fixture.replace(COSIM_MODEL, held_logic(self.held_code))
+        fixture_copy = self.run / f"{name}_fixture.sp"
+        fixture_copy.write_text(fixture.replace("$ROOT", str(ROOT)))
+
+        # A second .temp after the header's overrides it.
         return "\n".join([
             f"* ovemeta {name} bench",
             f".include {os.environ['SIGNOFF_HEADER']}",
+            f".temp {self.temperature:g}",
             f".include {os.environ['SIGNOFF_NETLIST']}",
             f".param t_reset = {T_RESET}",
             f".include {fixture_copy}",
@@ -73,13 +107,38 @@ class Channel:
             ".end", ""])
 
     def start(self):
-        """Set up the simulator and run through reset and calibration."""
+        """Set up the simulator and run through reset and calibration.
+
+        A held code needs no calibration, so conversions start a few periods
+        after reset, once cal_done and the code are checked.
+        """
         # ngspice lowers trtol to 1 for any XSPICE instance; xtrtol sets it.
         for line in ("set xtrtol=1", "option klu", "save time " + " ".join(PROBES)):
             self.session.command(line)
         # calibration must be over by the 16th clock edge (2 us)
-        self.edge = 16
+        self.edge = 16 if self.held_code is None else HELD_START
         self.session.advance(self._edge_time(self.edge) - LEAD)
+        self._check_temperature()
+        if self.held_code is not None:
+            self._check_held()
+
+    def _check_temperature(self):
+        # ngspice reports the temperature again on every resume
+        reported = re.findall(r"Doing analysis at TEMP = (\S+)", self.log.read_text())
+        if not reported or any(abs(float(value) - self.temperature) > 1e-6 for value in reported):
+            raise SimulationError(f"analysis temperature {reported}, expected {self.temperature:g} C")
+
+    def _check_held(self):
+        time = self.session.vector("time")
+        half = self.vdd / 2
+        when = [time[-1]]
+        done = signals.value_at(time, self.session.vector("v(cal_done)"), when[0]) > half
+        error = signals.value_at(time, self.session.vector("v(cal_error)"), when[0]) > half
+        code = int(signals.code_at(time, [self.session.vector(n) for n in CODE_NAMES], when, half,
+                                   bits_expected=5)[0])
+        if not done or error or code != self.held_code:
+            raise SimulationError(f"held logic gave cal_done {int(done)}, cal_error {int(error)}, "
+                                  f"code {code}, expected code {self.held_code}")
 
     def _edge_time(self, index):
         return FIRST_EDGE + index * self.period
@@ -217,9 +276,12 @@ class Channel:
         return (finished[0] - release[0]) * 1e6, bool(error), code
 
     def close(self):
-        # CPU time goes to the session log, unless the run has already failed
+        # CPU time goes to the session log, unless the run has already failed.
+        # The circuit is then removed, so a second channel in the same process
+        # starts with its memory.
         try:
             if not self.session.faults and self.session.exited is None:
                 self.session.command("rusage everything")
+                self.session.command("remcirc")
         finally:
             self.session.close()
