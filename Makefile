@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ovemeta.toml
 RTL     := rtl/calibration_cosim.sv rtl/calibration.sv
 
-.PHONY: all deps rtl layout sine test pytest signoff pending clean mismatch crossings
+.PHONY: all deps rtl layout sine test pytest signoff pending clean mismatch crossings temperature
 
 all: rtl
 
@@ -81,3 +81,16 @@ crossings: deps rtl layout
 	    --out build/signoff/crossings_blocks
 	$(SIGNOFF) sim sweeps/crossings.toml calibration --corner ss_hot_low,ff_hot_low --samples 0 \
 	    --out build/signoff/crossings_calibration
+
+# Calibration at the other end of the temperature range from the CI corners,
+# window with the code held at the far end. CI covers tt from 27 C, slow from
+# -40 C and fast from 125 C. make -j3 temperature runs the three at once.
+TEMPERATURE_tt   := -40,125
+TEMPERATURE_slow := 125
+TEMPERATURE_fast := -40
+
+temperature: temperature-tt temperature-slow temperature-fast
+
+temperature-%: deps rtl layout
+	$(SIGNOFF) sim $(CONFIG) calibration --corner $* --at temp=$(TEMPERATURE_$*) --samples 0 \
+	    --out build/signoff/temperature_$*
