@@ -62,6 +62,13 @@ def held_at(code, temperature):
         channel.close()
 
 
+def print_search(prefix, trip, upper, lower):
+    """Trip point and thresholds of a search after calibration, as figures."""
+    low, high = window_limits(upper, lower)
+    for name, value in (("trip", trip), ("upper", upper), ("lower", lower), ("low", low), ("high", high)):
+        print(f"{prefix}_{name}_lsb = {value:.4f}")
+
+
 def main():
     channel = Channel("calibration")
     drift = moved = None
@@ -104,23 +111,11 @@ def main():
     print(f"threshold_low_lsb = {low:.4f}")
     print(f"threshold_high_lsb = {high:.4f}")
     if drift:
-        delta, trip, upper, lower = drift
-        low, high = window_limits(upper, lower)
-        print(f"drift_step_v = {delta:.2f}")
-        print(f"drift_trip_lsb = {trip:.4f}")
-        print(f"drift_upper_lsb = {upper:.4f}")
-        print(f"drift_lower_lsb = {lower:.4f}")
-        print(f"drift_low_lsb = {low:.4f}")
-        print(f"drift_high_lsb = {high:.4f}")
+        print(f"drift_step_v = {drift[0]:.2f}")
+        print_search("drift", *drift[1:])
     if moved:
-        temperature, trip, upper, lower = moved
-        low, high = window_limits(upper, lower)
-        print(f"temp_run_c = {temperature:g}")
-        print(f"temp_trip_lsb = {trip:.4f}")
-        print(f"temp_upper_lsb = {upper:.4f}")
-        print(f"temp_lower_lsb = {lower:.4f}")
-        print(f"temp_low_lsb = {low:.4f}")
-        print(f"temp_high_lsb = {high:.4f}")
+        print(f"temp_run_c = {moved[0]:g}")
+        print_search("temp", *moved[1:])
 
 
 if __name__ == "__main__":
