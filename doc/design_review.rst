@@ -9,7 +9,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had
 no part in it and were given only the requirements and the plan. A second
 reading of the plan added cases C1 to C4. The first cut of the channel was
 reviewed from its netlists, documents and logs, with parts of it run again
-(R9 to R15), and the revised plan was read once more (R16 to R20). Minor
+(R9 to R15), and the revised plan was read once more (R16 to R20). R21
+came from a channel run with the temperature moved after calibration. Minor
 findings close the section. The table below holds each finding,
 its severity, the fix or the reason for none, and the test or run that
 covers it.
@@ -93,22 +94,21 @@ covers it.
      - The base is 20 units and the code adds 0 to 31, so a step is 2 to 5%
        of the current. The window's fixed part now follows the comparator
        (R11), the ratio is made in the ramp DAC with no rounding (R20), and
-       the calibrated codes lie at 5 to 15 over the corners.
+       the calibrated codes lie at 10 to 16 over the corners and samples.
      - calibration bench at every corner and over 10 mismatch samples; make
        mismatch at slow and fast
    * - C2
      - A drop of vdd or temperature after calibration shortens the window
        while the comparator slows, which can raise the threshold above 1 LSB.
      - serious
-     - Partly. The calibration bench steps vdd by 0.1 V after calibrating
-       and searches the first-decision thresholds again. With the bias pin
-       alone the window followed vdd about fourfold for 0.1 V (design note
-       1.32). The ramp reference now has a part that rises with vdd (design
-       note 1.39), and after the step the thresholds were 0.211 to 0.492 LSB
-       at tt and slow. Open: 0.070 LSB at fast, where the reference
-       overcorrects. Recalibration is a pulse of rst_n.
+     - The calibration bench steps vdd by 0.1 V after calibrating and
+       searches the first-decision thresholds again. With the bias pin alone
+       the window followed vdd about fourfold for 0.1 V (design note 1.32).
+       The ramp reference now rises with vdd (design notes 1.39 and 1.42),
+       and after the step the thresholds were 0.117 to 0.445 LSB at the three
+       corners. Temperature: R21.
      - calibration bench at three corners (rows drift_window_low and
-       drift_window_high, in signoff/pending)
+       drift_window_high)
    * - C3
      - A scaled code below zero wraps to 31 in five bits and cal_error stays
        low.
@@ -197,7 +197,7 @@ covers it.
        conversion and fails any conversion that another decision ended.
        With the kick cancellation (design note 1.38) the transition lies
        within 0.35 LSB of its ideal place at every corner, and the rows gave
-       0.223 and 0.258 LSB at fast. Open: at tt and slow bit 7 ended
+       0.327 and 0.361 LSB at fast. Open: at tt and slow bit 7 ended
        conversions inside the span (design note 1.41).
      - last_decision bench at three corners in CI; rows last_window_low and
        last_window_high (in signoff/pending)
@@ -226,7 +226,7 @@ covers it.
        tried and left off (design note 1.29). Gear integration and trtol 2
        were tried and left off, the first for more points and the second for
        0.14 LSB of threshold error (design note 1.37). Open: the whole CI
-       took 91 minutes against the 60-minute bar, and the figures stand in
+       took 66 minutes against the 60-minute bar, and the figures stand in
        the README.
      - CPU time of each bench and the CI wall time in the README
    * - R18
@@ -253,6 +253,12 @@ covers it.
        returns the mean of the two trip codes (C3).
      - logic bench and its planted fault; calibration bench at every corner
        and crossing
+   * - R21
+     - A calibrated code held across -40 to 125 C left the window's limits.
+     - serious
+     - lvt ramp_bias mirror (design note 1.42). Open: tt from -40 C; ss and
+       ff, 1.62 V, from 125 C.
+     - temperature rows; make temperature
 
 2 Minor findings
 ================

@@ -700,3 +700,102 @@ do not settle within the 1.8 ns reset between decisions; for the arbiter,
 the lower threshold of its lvt request devices, which meet trip and flag
 at slews that differ between the first and the later decisions. Neither has
 been simulated apart.
+
+1.42 Window against temperature
+-------------------------------
+
+The calibration bench now holds the calibrated code at the far end of the
+temperature range and searches the first-decision thresholds again (rows
+temperature_window_low and temperature_window_high). On the circuits of
+commit d1b3f0b (`signoff sim` of the calibration bench at the three
+corners, extracted core) the window left its limits at every corner: 2.086
+and 2.180 LSB at tt held at 125 C, 0.023 LSB at fast held at -40 C, and at
+slow held at 125 C the detector still ended the first decision 2.98 LSB
+above the trip point.
+
+The ramp reference of note 1.39 was judged from a DC sweep of its own
+current, which fell by 9.6% from 27 to 125 C at tt. In that sweep its summing
+node rose by 0.24 V from -40 to 125 C at every corner, because it sat a
+standard Vt pfet diode below vdd, and the long triode devices under it
+passed more current as their drain rose. Their current therefore fell far
+less than the mobility alone makes it fall, and a third of the output was
+the pin's, which does not move. The ramp's start moved as well: over
+detector_window runs at -40, 27 and 125 C at tt, the fitted time to trip at
+infinite current fell from 0.419 to 0.320 ns while the release of the ramp
+stayed within 12 ps. Which part of the ramp's fixed delay shortens was not
+simulated apart.
+
+The thresholds follow the ramp current steeply. Held runs at slow, 125 C
+with codes 13, 15, 17 and 19 gave 0.07 to 0.12, 0.26, 0.54 to 0.59 and 1.15
+to 1.20 LSB, about a factor e for every 7% of current, so the reference must
+follow the comparator's speed over temperature within a few percent.
+
+The mirror of ramp_bias is now pfet_01v8_lvt, with 5 diode units and 11
+output units of 4/2 um, so the summing node sits 0.35 to 0.74 V below vdd
+and the upper long device is saturated, and the pin share is 0.9 uA of
+4.4 uA. From a DC sweep of the block alone, I(-40 C) / I(125 C) went from
+1.21, 1.03 and 1.36 to 1.45, 1.32 and 1.55 at tt, ss and ff, and d ln I /
+d vdd at the corners from 1.28, 1.97 and 0.90 to 1.22, 1.64 and 0.90 per
+volt.
+
+Two versions were run in the channel (`signoff sim` of the calibration
+bench at the three corners, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Codes
+     - First decision (LSB)
+     - After 0.1 V (LSB)
+     - Held at the far end (LSB)
+   * - lvt mirror, pin share 0.25 uA, sized from detector_window's trip
+       codes at -40, 27 and 125 C
+     - 13, 10, 10
+     - 0.305 and 0.352, 0.773 and 0.820, 0.164 and 0.211
+     - 0.117 and 0.164, 0.445, 0.070 and 0.117
+     - 0.211 (tt, 125 C), below 0.03 (slow, 125 C), 0.492 and 0.539
+       (fast, -40 C)
+   * - lvt mirror, pin share 0.9 uA (commit 9ed686f)
+     - 14, 12, 10
+     - 0.305 and 0.352, 0.914 and 0.961, 0.211 and 0.258
+     - 0.211 and 0.258, 0.445, 0.117 and 0.164
+     - 0.680 and 0.727 (tt, 125 C), 0.258 and 0.305 (slow, 125 C), 0.117
+       and 0.211 (fast, -40 C)
+
+detector_window's trip codes had put the first version within 3% of the
+needed current at tt and fast and 11% below it at slow. At slow and 125 C
+the comparator's offset moves the 0.25 to 2 LSB decisions from which that
+bench fits tau, so its figures there do not tell the window, and the pin
+share was set from the held channel runs instead. The slow corner needs the
+least slope (about 1.2 from -40 to 125 C, against about 1.6 at fast), and a
+larger pin share flattens it most, because the long devices carry least
+there.
+
+The second version leaves the window within its limits at the three
+corners, with the least margin at fast held at -40 C (0.117 LSB). At slow
+the thresholds at the calibration temperature are 0.914 and 0.961 LSB
+against 0.773 LSB before. One code step of the ramp DAC (one unit in about
+32) moves them there by up to a quarter, through an S / tau of about 7, so
+where a calibration lands within a step decides most of that change.
+
+`make temperature` and the calibration bench of `make crossings` then
+calibrated at the other end of the range (commit 9ed686f, README section
+5). Three moves failed: tt calibrated at -40 C reached 1.102 LSB at 125 C,
+slow calibrated at 125 C reached 1.242 LSB at -40 C, and ff at 1.62 V and
+high RC calibrated at 125 C fell to 0.023 and 0.070 LSB at -40 C. From the
+held runs and the thresholds' slope of about a factor e for 7 to 12% of
+current, the ramp current would need I(-40 C) / I(125 C) of about 1.1 to 1.2
+at ss, 1.5 at tt, 1.6 at ff and 1.98 V and 1.75 at ff and 1.62 V, where the
+reference gives 1.32, 1.45, 1.55 and 1.36. The comparator's temperature
+slope thus follows the process far more than the supply, while a device
+with its gate at vdd follows both through its overdrive. DC sweeps of other
+candidates (a larger pin share, lvt long devices, a self-biased lvt
+inverter, an nfet diode on the summing node, an nfet with its gate at a
+fixed fraction of vdd) found none near those needs at once. The closest, an
+nfet_01v8 with its gate at 0.7 vdd swept alone, gave 1.29, 1.47, 1.60 and
+1.38, and every near-threshold part carries least current at ss, where it
+would have to dominate a mixture. None of them was run in the channel. A
+reference that holds the window from any calibration temperature needs a
+part that copies the comparator's own temperature behaviour at each
+process corner, which this block does not have.
