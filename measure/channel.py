@@ -125,17 +125,15 @@ class Channel:
     def _check_temperature(self):
         # ngspice reports the temperature again on every resume
         reported = re.findall(r"Doing analysis at TEMP = (\S+)", self.log.read_text())
-        if not reported or any(abs(float(value) - self.temperature) > 1e-6 for value in reported):
+        try:
+            wrong = not reported or any(abs(float(value) - self.temperature) > 1e-6 for value in reported)
+        except ValueError:
+            wrong = True
+        if wrong:
             raise SimulationError(f"analysis temperature {reported}, expected {self.temperature:g} C")
 
     def _check_held(self):
-        time = self.session.vector("time")
-        half = self.vdd / 2
-        when = [time[-1]]
-        done = signals.value_at(time, self.session.vector("v(cal_done)"), when[0]) > half
-        error = signals.value_at(time, self.session.vector("v(cal_error)"), when[0]) > half
-        code = int(signals.code_at(time, [self.session.vector(n) for n in CODE_NAMES], when, half,
-                                   bits_expected=5)[0])
+        done, error, code = self._logic_outputs(self.session.vector("time")[-1])
         if not done or error or code != self.held_code:
             raise SimulationError(f"held logic gave cal_done {int(done)}, cal_error {int(error)}, "
                                   f"code {code}, expected code {self.held_code}")
@@ -269,11 +267,18 @@ class Channel:
         if release.size != 1 or finished.size != 1:
             raise SimulationError(f"reset released {release.size} times, calibration ended "
                                   f"{finished.size} times")
-        after = finished[0] + 5e-9
-        error = signals.value_at(time, self.session.vector("v(cal_error)"), after) > half
-        code = int(signals.code_at(time, [self.session.vector(n) for n in CODE_NAMES], [after], half,
+        _, error, code = self._logic_outputs(finished[0] + 5e-9)
+        return (finished[0] - release[0]) * 1e6, error, code
+
+    def _logic_outputs(self, when):
+        """cal_done, cal_error and the ramp code at time `when`."""
+        time = self.session.vector("time")
+        half = self.vdd / 2
+        done = bool(signals.value_at(time, self.session.vector("v(cal_done)"), when) > half)
+        error = bool(signals.value_at(time, self.session.vector("v(cal_error)"), when) > half)
+        code = int(signals.code_at(time, [self.session.vector(n) for n in CODE_NAMES], [when], half,
                                    bits_expected=5)[0])
-        return (finished[0] - release[0]) * 1e6, bool(error), code
+        return done, error, code
 
     def close(self):
         # CPU time goes to the session log, unless the run has already failed.

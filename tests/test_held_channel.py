@@ -67,5 +67,5 @@ def test_reported_temperature_is_accepted(tmp_path):
 ])
 def test_other_or_missing_temperature_fails(tmp_path, text):
     channel = channel_with_log(tmp_path, text, 125.0)
-    with pytest.raises((SimulationError, ValueError)):
+    with pytest.raises(SimulationError):
         channel._check_temperature()
