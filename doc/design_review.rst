@@ -205,7 +205,7 @@ covers it.
      - `make sine` failed on a fresh clone for want of a Python package.
      - serious
      - `make sine` and `make test` install requirements.txt first. Open: on
-       a fresh clone of 704b752 `make sine` took 49 minutes (37 CPU
+       a fresh clone of c40de84 `make sine` took 24 minutes (24 CPU
        minutes), against the 10-minute aim, and exits with status 2 while
        the sine's agreement row has no model figure.
      - `make sine` on a fresh clone with an empty HOME (README)

@@ -733,10 +733,10 @@ follow the comparator's speed over temperature within a few percent.
 The mirror of ramp_bias is now pfet_01v8_lvt, with 5 diode units and 11
 output units of 4/2 um, so the summing node sits 0.35 to 0.74 V below vdd
 and the upper long device is saturated, and the pin share is 0.9 uA of
-4.4 uA. From a DC sweep of the block alone, I(-40 C) / I(125 C) went from
-1.21, 1.03 and 1.36 to 1.45, 1.32 and 1.55 at tt, ss and ff, and d ln I /
-d vdd at the corners from 1.28, 1.97 and 0.90 to 1.22, 1.64 and 0.90 per
-volt.
+4.4 uA. From a DC sweep of the block alone (schematic, a deck outside the
+repository), I(-40 C) / I(125 C) went from 1.21, 1.03 and 1.36 to 1.45, 1.32
+and 1.55 at tt, ss and ff, and d ln I / d vdd at the corners from 1.28, 1.97
+and 0.90 to 1.22, 1.64 and 0.90 per volt.
 
 Two versions were run in the channel (`signoff sim` of the calibration
 bench at the three corners, extracted core).

@@ -109,8 +109,8 @@ The calibrated ramp codes were 14, 12 and 10 at tt, slow and fast, and 12 to
 ratio K is 6/5: the ramp DAC's diode of ten units is joined by two more when
 cal_done rises, and ramp_steps measured 1.19, 1.16 and 1.19 on the drawn DAC.
 At slow one code step moves the first-decision thresholds by up to a
-quarter, so the 0.914 and 0.961 LSB found there leave little room below the
-1 LSB limit.
+quarter (design note 1.42), so the 0.914 and 0.961 LSB found there leave
+little room below the 1 LSB limit.
 
 The ramp reference follows the supply and the die temperature (design notes
 1.39 and 1.42). After a step of -0.1 V (tt, fast) or +0.1 V (slow) since
@@ -148,14 +148,12 @@ GDS of the drawn blocks under build/layout/ and refreshes their pictures in
 layout/. `make mismatch`, `make crossings` and `make temperature` are the
 sweeps outside CI.
 
-`make sine` was run on a fresh clone of commit 704b752 with an empty HOME,
-on a machine shared with up to twenty other simulations. It installed the
-packages, built the library and the layout, and converted the sine with the
-result of the CI run of commit 4874165, whose circuits it shares (0.160 LSB,
-0.400 mW), in 49 minutes of wall time and 37 CPU minutes, far above the
+`make sine` was run on a fresh clone of commit c40de84 with an empty HOME,
+beside one calibration run. It installed the packages, built the library and
+the layout, and converted the sine with the result of section 2 (0.470 LSB,
+0.468 mW) in 24 minutes of wall time and 24 CPU minutes, far above the
 10-minute aim. It then ended with exit status 2, because the sine bench's
-agreement row has no figure until the behavioural model is built. It was
-not run again on the design of section 2.
+agreement row has no figure until the behavioural model is built.
 
 ## 4 Simulation cost
 
@@ -190,7 +188,7 @@ simulation on the machine. signoff started the last_decision runs 55
 minutes into the run, after the ten samples, so they ended it on two cores.
 The signoff target runs the core's configuration with two workers beside
 the channel's. The run is above the 60-minute bar and the 30-minute aim of
-the plan. The previous revision's run took 91 minutes and 604 CPU minutes on
+the plan. The clean-clone run of 30ba2ef took 91 minutes and 604 CPU minutes on
 8 cores, with every bench taking about half as long again (the sine bench
 at tt 38.3 against 25.8 minutes, on circuits that differ only in the ramp
 reference), so most of that difference lies outside the design. The held
