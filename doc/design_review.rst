@@ -256,8 +256,8 @@ covers it.
    * - R21
      - A calibrated code held across -40 to 125 C left the window's limits.
      - serious
-     - lvt ramp_bias mirror (design note 1.42). Open: tt from -40 C; ss and
-       ff, 1.62 V, from 125 C.
+     - lvt ramp_bias mirror (design note 1.42). Open after three attempts:
+       tt from -40 C; ss and ff, 1.62 V, from 125 C.
      - temperature rows; make temperature
 
 2 Minor findings

@@ -795,7 +795,100 @@ inverter, an nfet diode on the summing node, an nfet with its gate at a
 fixed fraction of vdd) found none near those needs at once. The closest, an
 nfet_01v8 with its gate at 0.7 vdd swept alone, gave 1.29, 1.47, 1.60 and
 1.38, and every near-threshold part carries least current at ss, where it
-would have to dominate a mixture. None of them was run in the channel. A
-reference that holds the window from any calibration temperature needs a
-part that copies the comparator's own temperature behaviour at each
-process corner, which this block does not have.
+would have to dominate a mixture. None of them was run in the channel.
+
+Two DC and block runs (decks outside the repository, schematic) pointed to
+the third version. The race of detector_window, with an ideal 10 uA into
+the ramp DAC and the code held, asked I(-40 C) / I(125 C) of 0.85, 1.36,
+1.55 and 1.42 at ss 1.62 V, tt, ff 1.98 V and ff 1.62 V for a 0.3 LSB
+threshold; at ss that is far from what the channel shows (a reference at
+1.32 would have closed the window there), so the block race does not tell
+the temperature needs. A metastable half of the comparator's StrongARM,
+biased as in a decision with the inputs at vcm, gave latch gm ratios of
+0.93, 1.23, 1.35 and 1.25 over the same corners: flat at ss and steep at
+ff, as the channel asks.
+
+The third version (commit 0e019fd, reverted in commit a0393cc) put an
+nfet_01v8 of 0.8/1 um, its gate at vdd / 2 from two equal pfet_01v8_lvt
+diodes, under the two long devices, with a pin share of 0.5 uA and 4 diode
+units. At ss it limits the stack, so the current follows a device near
+threshold; at tt and ff the long devices set it. From a DC sweep of the
+block into a ramp DAC diode, I(-40 C) / I(125 C) went from 1.349, 1.455,
+1.499 and 1.331 to 1.195, 1.490, 1.562 and 1.338 at ss, tt, ff 1.98 V and
+ff 1.62 V, and d ln I / d vdd from 1.45, 1.20 and 0.99 to 1.93, 1.38 and
+1.06 per volt at ss, tt and ff. `signoff sim` of the calibration bench on
+commit 0e019fd (extracted core, no samples) gave, with the second version's
+figures in brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, supply, calibrated at
+     - Code
+     - First decision (LSB)
+     - After 0.1 V (LSB)
+     - Held at the far end (LSB)
+   * - tt, 1.8 V, 27 C
+     - 13 (14)
+     - 0.305, 0.398 (0.305, 0.352)
+     - 0.117, 0.211 (0.211, 0.258)
+     - 0.539, 0.586 (0.680, 0.727)
+   * - tt, 1.8 V, -40 C
+     - 13 (15)
+     - 0.398 (0.539)
+     - 0.164, 0.211 (0.445, 0.492)
+     - 0.539, 0.586 (1.102)
+   * - tt, 1.8 V, 125 C
+     - 11 (12)
+     - 0.211 (0.258, 0.305)
+     - 0.117 (0.211)
+     - 0.164 (0.164)
+   * - ss, 1.62 V, high RC, -40 C
+     - 16 (12)
+     - 1.055, 1.102 (0.914, 0.961)
+     - 1.195 (0.445)
+     - 0.867, 0.961 (0.258, 0.305)
+   * - ss, 1.62 V, high RC, 125 C
+     - 13 (13)
+     - 0.258, 0.305 (0.398, 0.445)
+     - 0.445, 0.492 (0.492, 0.539)
+     - 0.305, 0.398 (1.242)
+   * - ss, 1.62 V, low RC, 125 C
+     - 18 (17)
+     - 0.117, 0.164 (0.117, 0.164)
+     - 0.211, 0.258 (0.164)
+     - 0.352, 0.398 (0.914, 0.961)
+   * - ff, 1.98 V, low RC, 125 C
+     - 8 (10)
+     - 0.117, 0.164 (0.211, 0.258)
+     - 0.070, 0.117 (0.117, 0.164)
+     - 0.164, 0.211 (0.117, 0.211)
+   * - ff, 1.98 V, low RC, -40 C
+     - 10 (12)
+     - 0.492 (0.398, 0.445)
+     - 0.211, 0.258 (0.211, 0.258)
+     - 0.492 (0.773, 0.820)
+   * - ff, 1.62 V, high RC, 125 C
+     - 7 (7)
+     - 0.258, 0.305 (0.305, 0.352)
+     - 0.586 (0.492)
+     - 0.023, 0.070 (0.023, 0.070)
+
+The third version held the window after every move across the range but
+ff at 1.62 V from 125 C, and slow from -40 C kept nearly the window that it
+calibrated. It was not kept: at the corners of CI the slow calibration
+landed at 1.055 and 1.102 LSB, and the drift searches gave 1.195 LSB at
+slow and 0.070 LSB at fast, three rows that the second version meets.
+Those are landings, not temperature: at one corner and temperature the
+calibrated window moved by up to 45% between the two versions (fast at
+125 C from 0.211 to 0.117 LSB, ss at 125 C from 0.398 to 0.258 LSB), since
+where a calibration lands within one code step changes with a few percent
+of current, and the landings at the corners of CI span a factor of 4 to 9
+of the factor 10 between the limits, from S / tau of about 8.6 at slow to
+13.5 at fast (ramp DAC comment). A reference that follows the comparator
+over temperature therefore cannot hold every row while the calibration's
+landing takes most of the window; the spread of the race across corners
+(row detector_match, design note 1.30) is the likelier place for the next
+change. The second version
+stays, and the temperature sweep stays open after three recorded attempts,
+with its figures in README section 5.
