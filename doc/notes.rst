@@ -801,9 +801,9 @@ Two DC and block runs (decks outside the repository, schematic) pointed to
 the third version. The race of detector_window, with an ideal 10 uA into
 the ramp DAC and the code held, asked I(-40 C) / I(125 C) of 0.85, 1.36,
 1.55 and 1.42 at ss 1.62 V, tt, ff 1.98 V and ff 1.62 V for a 0.3 LSB
-threshold; at ss that is far from what the channel shows (a reference at
-1.32 would have closed the window there), so the block race does not tell
-the temperature needs. A metastable half of the comparator's StrongARM,
+threshold. At ss that is far from the channel, where the reference's 1.32
+left the window open after the move from -40 to 125 C, so the block race
+does not tell the temperature needs. A metastable half of the comparator's StrongARM,
 biased as in a decision with the inputs at vcm, gave latch gm ratios of
 0.93, 1.23, 1.35 and 1.25 over the same corners: flat at ss and steep at
 ff, as the channel asks.
@@ -889,6 +889,5 @@ of the factor 10 between the limits, from S / tau of about 8.6 at slow to
 over temperature therefore cannot hold every row while the calibration's
 landing takes most of the window; the spread of the race across corners
 (row detector_match, design note 1.30) is the likelier place for the next
-change. The second version
-stays, and the temperature sweep stays open after three recorded attempts,
-with its figures in README section 5.
+change. The second version stays, and the temperature sweep stays open
+after three recorded attempts, with its figures in README section 5.
