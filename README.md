@@ -192,7 +192,11 @@ the plan. The clean-clone run of 30ba2ef took 91 minutes and 604 CPU minutes on
 8 cores, with every bench taking about half as long again (the sine bench
 at tt 38.3 against 25.8 minutes, on circuits that differ only in the ramp
 reference), so most of that difference lies outside the design. The held
-channels added about 25 minutes.
+channels added about 25 minutes. The clean-clone run of e77bce1, whose
+circuits are those of 9ed686f, gave the same figures and took 85 minutes of
+wall time and 567 CPU minutes (16:57 to 18:22, no other simulation on the
+machine), with each channel bench at a corner taking 32 to 38 minutes from
+its first file to its last.
 
 Gear integration took half as many points again as the trapezoidal rule,
 and trtol 2 saved a fifth of the points but moved the lower first-decision
