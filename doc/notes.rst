@@ -803,8 +803,9 @@ the ramp DAC and the code held, asked I(-40 C) / I(125 C) of 0.85, 1.36,
 1.55 and 1.42 at ss 1.62 V, tt, ff 1.98 V and ff 1.62 V for a 0.3 LSB
 threshold. At ss that is far from the channel, where the reference's 1.32
 left the window open after the move from -40 to 125 C, so the block race
-does not tell the temperature needs. A metastable half of the comparator's StrongARM,
-biased as in a decision with the inputs at vcm, gave latch gm ratios of
+does not tell the temperature needs. A metastable half of the comparator's
+StrongARM, biased as in a decision with the inputs at vcm, gave latch gm
+ratios of
 0.93, 1.23, 1.35 and 1.25 over the same corners: flat at ss and steep at
 ff, as the channel asks.
 
@@ -815,8 +816,9 @@ units. At ss it limits the stack, so the current follows a device near
 threshold; at tt and ff the long devices set it. From a DC sweep of the
 block into a ramp DAC diode, I(-40 C) / I(125 C) went from 1.349, 1.455,
 1.499 and 1.331 to 1.195, 1.490, 1.562 and 1.338 at ss, tt, ff 1.98 V and
-ff 1.62 V, and d ln I / d vdd from 1.45, 1.20 and 0.99 to 1.93, 1.38 and
-1.06 per volt at ss, tt and ff. `signoff sim` of the calibration bench on
+ff 1.62 V, and d ln I / d vdd at 27 C from 1.45, 1.20 and 0.99 to 1.93,
+1.38 and 1.06 per volt at ss, tt and ff (this deck loads the block, so its
+figures differ from the block-alone sweep above). `signoff sim` of the calibration bench on
 commit 0e019fd (extracted core, no samples) gave, with the second version's
 figures in brackets:
 
@@ -886,8 +888,8 @@ where a calibration lands within one code step changes with a few percent
 of current, and the landings at the corners of CI span a factor of 4 to 9
 of the factor 10 between the limits, from S / tau of about 8.6 at slow to
 13.5 at fast (ramp DAC comment). A reference that follows the comparator
-over temperature therefore cannot hold every row while the calibration's
-landing takes most of the window; the spread of the race across corners
+over temperature is therefore unlikely to hold every row while the
+calibration's landing takes most of the window; the spread of the race across corners
 (row detector_match, design note 1.30) is the likelier place for the next
 change. The second version stays, and the temperature sweep stays open
 after three recorded attempts, with its figures in README section 5.
